@@ -1,0 +1,99 @@
+Design review
+=============
+
+The KILT architecture was reviewed against the requirements alone by reviewers who had no part in it, and each of their findings (R1 to R15) was fixed in the architecture. Cases S1 and S2 came later from a reading of the architecture, and their rules will be followed by the parts of the work that build the affected benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 Leakage read from a settled transient
+     - sg13g2_dlhq_1 in hold at tt, 25 C reads 1,056 pA 20 ns after GATE falls but 254 pA at the DC operating point. Stack nodes settle through sub-threshold devices over about 1 us, so every leakage figure would be several times too high.
+     - high
+     - Leakage is taken at the DC operating point of each stored state, seeded with the node voltages at the end of the transient that wrote the state. A 20 us transient of the worst state is the second run.
+     - Not covered yet. The characterisation issue adds the operating-point leakage, and the leakage cross-check of the high-impedance, SET and leakage cross-check issue compares it with the 20 us transient.
+   * - R2 Static current in the textbook ISST
+     - With A = 1, B = 0 and Y held at 1, the rail-side NMOS and the feedback NMOS both conduct, and tens of microamps flow for as long as the inputs disagree. The PMOS side does the same with Y at 0.
+     - high
+     - ki_isst_1 uses a core whose feedback devices are cut off while A and B differ. Every settled state of every cell is checked for a path from VDD to VSS, with a static-path row for each cell.
+     - Not covered yet. The ki_isst_1 and ki_dicelat_1 issue draws the core, and the static-path report of the switch-level tool in the matrix latch issue checks it.
+   * - R3 Stack nodes away from a rail
+     - The ISST mid-node behind a source-follower feedback device sits near VDD - Vt (0.6 to 0.8 V at typ). A VDD/2 flip rule gives a Qcrit near zero at typ and no flip at slow, and a recovery rule of 10% from the rail fails with no strike at all.
+     - high
+     - Nodes are classed as storage, stack or control nodes. Storage nodes must settle within 10% of a rail. A stack node is struck only on the drains it has and judged at the gate output above it, and recovery is measured against the settled voltage of each node.
+     - Not covered yet. The strike and critical-charge issue covers it with the critical-charge row of ki_isst_1 at all three corners.
+   * - R4 Strike on the internal complement of GATE
+     - In hold, about 10 fC on the NMOS drain of gate_b pulls it below VDD/2 and 20 to 30 fC keeps it there for about 100 ps. Every input gate then conducts, D overwrites the storage nodes and Q flips in both hardened latches.
+     - high
+     - Control nodes (outputs of internal GATE, CLK and RESET_B buffers) are struck in hold with D opposite the stored value. They are reported in a column of their own.
+     - Not covered yet. The strike and critical-charge issue strikes the control nodes of ki_dicelat_1 and sg13g2_dlhq_1, and the comparison tables issue adds the column.
+   * - R5 Late data edge in the matrix latch
+     - GATE falls after the last-column output that feeds a1 has switched but before the other three have. These float and share charge with a2 to a4, Q reads correctly, and the stale nodes leak away in about 2 us at hot, after which Q can flip in standby.
+     - medium
+     - Setup, hold and pulse width pass only when every storage node is within 10% of its new rail 20 ns after GATE falls.
+     - Not covered yet. The characterisation issue adds the pass rule with the unit case with Q new and three last-column outputs old, which must fail.
+   * - R6 Unnamed nets in a fault copy
+     - A planted layout fault leaves the inner nets of the copy unnamed after extraction, because only nets labelled in the top cell keep their names. A lookup of a1 to d4 by name would crash, and the fault entry would fail on a correct design.
+     - high
+     - Storage nodes are found from the structure of the netlist as gate outputs on a feedback loop of the hold state. Names only label the report.
+     - Not covered yet. The matrix latch issue covers it with the dropped-interlock fault, which runs the switch-level tool on the extracted netlist of the patched copy.
+   * - R7 Adjacent triples miss a dropped interlock
+     - Moving one C-element input onto the node of its other input breaks only 8 to 30 of the 560 triples in the switch-level model, and the adjacent subset can contain none of them.
+     - not graded
+     - TNU recovery is judged by the switch-level check over all triples. The SPICE share of adjacent triples is reported and bounded on its own row.
+     - Not covered yet. The matrix latch issue covers it with the dropped-interlock fault, which must fail the TNU-recovery row, and with one triple simulated in ngspice as the second source.
+   * - R8 Characterisation run budget
+     - The grids need about 3,600 runs a corner for the eight cells and 10,700 over three corners. At 1.1 s a run this takes about 25 minutes, and CI would end near 70 minutes against the 60-minute limit.
+     - high
+     - Each ngspice process runs one cell at one corner and loops over the grid. Rise and fall share one transient, constraint searches take 6 steps bracketed from the neighbouring grid point, and the budget was recounted.
+     - Not covered yet. The characterisation issue measures the run times and replaces the estimates in the run budget.
+   * - R9 Benches run at every corner
+     - ``signoff`` runs a command bench once for each configured corner, and the corners of a row only select which results are judged. Strike benches limited to two corners cannot be configured.
+     - medium
+     - The budget counts the strike benches at typ, slow and hot, and their rows are judged at all three.
+     - Not covered yet. The strike and critical-charge issue runs the strike benches at all three corners, and their measured times enter the run budget.
+   * - R10 Cost of the polarity fault
+     - With one critical-charge row for all cells, the fault re-simulates 51 nodes, two stored values and 13 runs each at every corner, about 9 minutes.
+     - medium
+     - Critical charge has one row for each cell, and the fault is aimed at the row of ki_dicelat_1. A 100 fC strike is tried first, so a node that does not flip costs one run.
+     - Not covered yet. The strike and critical-charge issue covers it with the polarity fault aimed at the critical-charge row of ki_dicelat_1.
+   * - R11 Scalar minimum pulse width
+     - sg13g2_dlhq_1 needs 0.080 ns at a GATE slew of 0.0186 ns and 4.138 ns at 2.507 ns. The cell must work at the Liberty width and fail 30% below it, which one number cannot meet over a factor of 50 in width.
+     - medium
+     - Minimum pulse width is characterised on the four GATE or CLK slews of the kit's index.
+     - Not covered yet. The ki_isst_1 and ki_dicelat_1 issue adds the latch arcs, which the Liberty checks of ``signoff run`` re-simulate.
+   * - R12 No KLayout cross-reference for the adjacency deck
+     - ``signoff extract`` runs Magic and netgen and writes no KLayout LVS cross-reference, so the adjacency deck would fail inside the multiple-node bench.
+     - medium
+     - ``make adjacency`` runs the KLayout LVS of the kit on each cell before the deck. A fault that changes a layout repeats that step, and test layouts have small schematics.
+     - Not covered yet. The adjacency issue covers it with the test layout that has diffusions at known spacings.
+   * - R13 SG13_dev PCell parameters from Ruby
+     - In a ``klayout -zz -r`` Ruby script on KLayout 0.30.8 the PCell declarations show no parameters. Parameters given by name are dropped and the PCell draws nothing, and a list arrives as bytes that the Python PCell code rejects with a TypeError.
+     - high
+     - The device helper passes parameters as a list in declaration order, and every macro starts with ``# encoding: utf-8``.
+     - ``make layout``, which builds every cell macro this way. ki_cel2_1 passes the lvs check of ``signoff run``, which it could not if the PCells drew nothing.
+   * - R14 A reversed strike returns a number
+     - A bisection on sg13g2_dlhq_1 with the wrong current direction for qint_b returned 100 fC, the top of the range, as if the node were immune.
+     - medium
+     - A node that does not flip at 100 fC is a failure of the bench and is never reported as a Qcrit.
+     - Not covered yet. The strike and critical-charge issue covers it with the polarity fault aimed at the critical-charge row of ki_dicelat_1.
+   * - R15 ngspice ignores OMP_NUM_THREADS
+     - A run with OMP_NUM_THREADS=1 still used two threads.
+     - low
+     - The project .spiceinit contains ``set num_threads=1``.
+     - Not covered yet. The characterisation issue adds the .spiceinit with the ngspice runner, and the run budget it measures assumes one thread for each run.
+   * - S1 Qcrit measures an excursion, and recovery sees only short strikes
+     - A node of sg13g2_dlhq_1 can cross VDD/2, return and keep its data, so its Qcrit is below the charge that upsets the latch, and an immune DICE node shows a similar figure. A node restored by about 100 uA has a Qcrit near 8 fC. A strike of 2 Qcrit exceeds the restoring current for about 65 ps and one of 100 fC for about 155 ps, so a latch whose error needs 100 ps to spread passes at 2 Qcrit but is upset within the strike range.
+     - high
+     - The least charge that changes the stored state is bisected separately and reported as none where the cell holds up to 100 fC. Single and multiple strikes are judged at 100 fC on each node as well as at 2 Qcrit.
+     - Not built yet. The pending row is plan:seu:upset_charge.
+   * - S2 Floating-node probe reports a floating node as driven
+     - The probe applies 1 nA for 100 ns (0.1 fC) and takes a node that moves less than 50 mV as driven, so any floating node above 2 fF passes. A floating matrix node of about 5 fF moves only about 20 mV.
+     - medium
+     - The probe applies 100 nA for 100 ns, which takes a floating 5 fF node to the other rail but moves a driven node by only a few millivolts. The tests contain a known floating node that must be reported as floating.
+     - Not built yet. The pending row is plan:seu:float_probe.

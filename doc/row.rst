@@ -1,0 +1,83 @@
+Row template
+============
+
+Every KILT cell is a row cell on the kit's CoreSite, 0.48 um wide and 3.78 um high, and its width is a whole number of sites. The cells tie their own substrate and well under the rails as the kit's cells do, so a row needs no tap cell. The wells, implants and rails below are those of sg13g2_inv_1 and of most other cells of sg13g2_stdcell, read from the kit's GDS, so a KILT cell abuts a kit cell in any flip. The constants are in layout/row.rb and every cell macro draws them through ``Row.frame``, which refuses a width that is not a whole number of sites.
+
+Rails, ties and wells
+---------------------
+
+All lengths are in um. x runs from 0 to the cell width W, and y from 0 to 3.78.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - x
+     - y
+     - Purpose
+   * - Metal1
+     - 0 to W
+     - -0.22 to 0.22
+     - VSS rail
+   * - Metal1
+     - 0 to W
+     - 3.56 to 4.00
+     - VDD rail
+   * - Activ in pSD
+     - 0 to W
+     - -0.15 to 0.15
+     - substrate tie under VSS
+   * - Activ in NWell
+     - 0 to W
+     - 3.63 to 3.93
+     - well tie under VDD
+   * - Cont
+     - 0.16 to 0.32, then every 0.48
+     - -0.08 to 0.08 and 3.70 to 3.86
+     - tie contacts, one in each site
+   * - pSD
+     - -0.07 to W + 0.07
+     - -0.18 to 0.18
+     - substrate tie implant
+   * - pSD
+     - -0.07 to W + 0.07
+     - 1.76 to 3.60
+     - PMOS implant
+   * - NWell
+     - -0.24 to W + 0.24
+     - 1.75 to 4.17
+     - PMOS well
+   * - prBoundary (189/4)
+     - 0 to W
+     - 0 to 3.78
+     - cell outline
+
+Because every cell draws the same NWell and pSD edges past its sides, abutted cells merge them into one well and one implant along the row.
+
+Devices
+-------
+
+Transistors are the kit's SG13_dev PCells (sg13_lv_nmos and sg13_lv_pmos), placed from Ruby by layout/devices.rb. Neighbouring devices share a source or drain region, so the gate pitch of a strip is 0.51 um at L = 0.13 um. NMOS diffusion starts at y = 0.48, which keeps the gates 0.30 um from the substrate tie's pSD (pSD.j). PMOS diffusion starts at y = 2.06 and ends at or below 3.30, because the PCell draws its own pSD 0.30 um and NWell 0.31 um around the diffusion, and these must stay inside the row's edges. Devices of different width in one strip are aligned on their lower edge. The PCell then puts the first contact of a device 0.15 to 0.30 um wide and of one 0.64 um or wider at the same height, so devices that share a region take their widths from those two ranges.
+
+Apart from the rails and ties, which run to the cell sides, Activ keeps at least 0.11 um, and GatPoly and Metal1 at least 0.09 um, from the outline. These are half of Act.b (0.21 um), Gat.b (0.18 um) and M1.b (0.18 um), rounded up, so two KILT cells abut cleanly. The abutment check of ``signoff`` also places each cell beside three kit cells in every flip.
+
+Pins
+----
+
+Every pin is a Metal1 shape in the top cell, drawn on Metal1 (8/0) and Metal1 pin (8/2) with its label on Metal1 text (8/25). No other label is placed in the top cell. Each signal pin covers at least one crossing of a Metal2 track (x = 0.48 k) and a Metal1 track (y = 0.42 j) with a window of 0.29 by 0.21 um around it, in either orientation. The window holds a 0.19 um Via1 with 0.05 um of Metal1 on two opposite sides (V1.c1) and 0.01 um on the others (V1.c). The LEF generator refuses a signal pin without such a window. Metal2 may be used inside a cell and then appears as an obstruction in the LEF. Metal3 and above are left to the router.
+
+.. list-table:: Pin crossings
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Crossing (x, y)
+   * - ki_cel2_1
+     - A
+     - 0.48, 1.68
+   * - ki_cel2_1
+     - B
+     - 0.96, 1.68
+   * - ki_cel2_1
+     - Y
+     - 2.88, 2.52
