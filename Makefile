@@ -36,7 +36,9 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice kilt/lef.py
 
 extract: $(EXTRACTED)
 
-$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%/%.spice) $(CONFIG)
+SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+
+$(EXTRACTED) &: $(GDS) $(SCHEMATICS) $(CONFIG)
 	signoff extract $(CONFIG) $(CELLS) $(REFERENCE)
 
 # signoff empties its own folder, so its last line is kept beside it
