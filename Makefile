@@ -43,8 +43,8 @@ $(EXTRACTED) &: $(GDS) $(SCHEMATICS) $(CONFIG)
 
 # signoff empties its own folder, so its last line is kept beside it
 signoff: layout lef extract
-	mkdir -p build
-	status=0; signoff run $(CONFIG) 2>&1 | tee build/signoff.out || status=$$?; \
+	@mkdir -p build
+	@status=0; signoff run $(CONFIG) 2>&1 | tee build/signoff.out || status=$$?; \
 	echo "signoff last line: $$(tail -n 1 build/signoff.out)"; exit $$status
 
 unit:

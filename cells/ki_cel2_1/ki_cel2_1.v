@@ -1,14 +1,24 @@
+primitive ki_cel2_1_state (y, a, b);
+  output y;
+  input a, b;
+  reg y;
+
+  table
+  // a b : y : y+
+     0 0 : ? : 0 ;
+     1 1 : ? : 1 ;
+     0 1 : ? : - ;
+     1 0 : ? : - ;
+     x 0 : 0 : 0 ;
+     0 x : 0 : 0 ;
+     x 1 : 1 : 1 ;
+     1 x : 1 : 1 ;
+  endtable
+endprimitive
+
 module ki_cel2_1 (Y, A, B);
   output Y;
   input A, B;
 
-  reg state;
-
-  initial state = 1'b0;
-
-  always @(A or B)
-    if (A === B && (A === 1'b0 || A === 1'b1))
-      state = A;
-
-  assign Y = state;
+  ki_cel2_1_state state (Y, A, B);
 endmodule
