@@ -1,7 +1,7 @@
 Design review
 =============
 
-The KILT architecture was reviewed against the requirements alone by reviewers who had no part in it, and each of their findings (R1 to R15) was fixed in the architecture. Cases S1 and S2 came later from a reading of the architecture, and their rules will be followed by the parts of the work that build the affected benches.
+The table keeps the findings of the design review of the KILT architecture (R1 to R15), which was made against the requirements alone, and each finding was fixed in the architecture. Cases S1 and S2 were raised later from a reading of the architecture, and their rules will be followed by the parts of the work that build the affected benches.
 
 .. list-table::
    :header-rows: 1
