@@ -42,6 +42,7 @@ module Row
   TRACK_Y = 420
   VIA1 = 190
   VIA1_ENCLOSURE = 50
+  VIA1_SIDE_ENCLOSURE = 10
   METAL1_MIN_SPACE = 180
 
   LAYERS = {
@@ -114,7 +115,7 @@ module Row
     x = k * TRACK_X
     y = j * TRACK_Y
     half_long = VIA1 / 2 + VIA1_ENCLOSURE
-    half_short = VIA1 / 2 + 10
+    half_short = VIA1 / 2 + VIA1_SIDE_ENCLOSURE
     RBA::Box.new(x - half_long, y - half_short, x + half_long, y + half_short)
   end
 

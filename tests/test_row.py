@@ -30,7 +30,7 @@ def klayout(script, folder=None, **values):
 def constants():
     run = klayout("row_constants.rb")
     assert run.returncode == 0, run.stderr
-    return {name: int(value) * 0.001 for name, value in re.findall(r"^([A-Z_]+) (\d+)$", run.stdout, re.M)}
+    return {name: int(value) * 0.001 for name, value in re.findall(r"^([A-Z][A-Z0-9_]*) (\d+)$", run.stdout, re.M)}
 
 
 def test_site(constants):
@@ -59,3 +59,13 @@ def test_partial_sites(tmp_path, width, message):
     run = klayout("row_width.rb", tmp_path, width=width)
     assert run.returncode != 0
     assert message in run.stdout + run.stderr
+
+
+def test_lef_grid(constants):
+    from kilt import lef
+
+    assert (lef.SITE_WIDTH, lef.ROW_HEIGHT) == pytest.approx((constants["SITE"], constants["HEIGHT"]))
+    assert (lef.TRACK_X, lef.TRACK_Y) == pytest.approx((constants["TRACK_X"], constants["TRACK_Y"]))
+    long = constants["VIA1"] + 2 * constants["VIA1_ENCLOSURE"]
+    short = constants["VIA1"] + 2 * constants["VIA1_SIDE_ENCLOSURE"]
+    assert lef.VIA1_WINDOW == pytest.approx((long, short))

@@ -8,6 +8,8 @@ require_relative "../../layout/devices"
 NAME = "ki_cel2_1"
 WIDTH = 3.36
 LEFT = 215
+NMOS_WIDTH = 640
+PMOS_WIDTH = 1120
 
 layout = RBA::Layout.new
 layout.dbu = Row::DBU
@@ -20,21 +22,21 @@ box = ->(name, *corners) { Row.box(top, l[name], *corners) }
 
 # transistors: input stack, weak keeper, output inverter
 nmos = [
-  Devices.mos(layout, :nmos, 640, 130),
-  Devices.mos(layout, :nmos, 640, 130),
+  Devices.mos(layout, :nmos, NMOS_WIDTH, 130),
+  Devices.mos(layout, :nmos, NMOS_WIDTH, 130),
   Devices.mos(layout, :nmos, 150, 500),
-  Devices.mos(layout, :nmos, 640, 130)
+  Devices.mos(layout, :nmos, NMOS_WIDTH, 130)
 ]
 pmos = [
-  Devices.mos(layout, :pmos, 1120, 130),
-  Devices.mos(layout, :pmos, 1120, 130),
+  Devices.mos(layout, :pmos, PMOS_WIDTH, 130),
+  Devices.mos(layout, :pmos, PMOS_WIDTH, 130),
   Devices.mos(layout, :pmos, 150, 500),
-  Devices.mos(layout, :pmos, 1120, 130)
+  Devices.mos(layout, :pmos, PMOS_WIDTH, 130)
 ]
 bottom = Devices.chain(top, nmos, LEFT, Row::NMOS_BOTTOM)
 upper = Devices.chain(top, pmos, LEFT, Row::PMOS_BOTTOM)
-nmos_top = Row::NMOS_BOTTOM + 640
-pmos_top = Row::PMOS_BOTTOM + 1120
+nmos_top = Row::NMOS_BOTTOM + NMOS_WIDTH
+pmos_top = Row::PMOS_BOTTOM + PMOS_WIDTH
 raise "PMOS strip passes the pSD edge" if pmos_top > Row::PMOS_TOP_LIMIT
 
 bottom.zip(upper).each do |n, p|
