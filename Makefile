@@ -20,7 +20,13 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice) build/extracted/$(REFERENCE).spice
 
-.PHONY: all layout lef extract signoff test unit views clean
+# corners and Liberty names come from the locked limits
+CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/kilt.limits.toml | head -n 3)
+LIBERTY := $(addprefix build/,$(shell sed -n 's/^lib = \["\(.*\)"\]/\1/p' signoff/kilt.limits.toml))
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHARACTERISER := kilt/characterise.py kilt/spice.py kilt/measure.py
+
+.PHONY: all layout lef extract lib verilog signoff test unit views clean
 
 all: signoff
 
@@ -41,8 +47,23 @@ SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 $(EXTRACTED) &: $(GDS) $(SCHEMATICS) $(CONFIG)
 	signoff extract $(CONFIG) $(CELLS) $(REFERENCE)
 
+lib: $(LIBERTY)
+
+build/char/stamp: $(CELLS:%=build/extracted/%.spice) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml) $(LEF) $(CHARACTERISER)
+	$(PYTHON) -m kilt.characterise $(CELLS) $(CORNERS:%=--corner %) --output build/char --runs build/char/runs
+	touch $@
+
+build/lib/kilt_%.lib: build/char/stamp kilt/liberty.py
+	corner=$(firstword $(subst _, ,$*)); \
+	$(PYTHON) -m kilt.liberty --corner $$corner --output $@ $(CELLS:%=build/char/$$corner/%.json)
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: cells/$$*/$$*.v $(filter %typ_1p20V_25C.lib,$(LIBERTY)) kilt/verilog.py
+	$(PYTHON) -m kilt.verilog $* --behaviour $< --liberty $(filter %typ_1p20V_25C.lib,$(LIBERTY)) --output $@
+
 # signoff empties its own folder, so its last line is kept beside it
-signoff: layout lef extract
+signoff: layout lef extract lib verilog
 	@mkdir -p build
 	@status=0; signoff run $(CONFIG) 2>&1 | tee build/signoff.out || status=$$?; \
 	echo "signoff last line: $$(tail -n 1 build/signoff.out)"; exit $$status
@@ -53,15 +74,21 @@ unit:
 # each step timed for the CI log
 timed = start=$$(date +%s); $(MAKE) --no-print-directory $(1); echo "=== make $(1): $$(($$(date +%s) - start)) s"
 
+# the latch path's unit cases run on the extracted sg13g2_dlhq_1, so extraction comes first
 test:
-	@$(call timed,unit)
 	@$(call timed,layout)
 	@$(call timed,lef)
 	@$(call timed,extract)
+	@$(call timed,unit)
+	@$(call timed,lib)
+	@$(call timed,verilog)
 	@$(call timed,signoff)
 
-views: lef
+views: lef lib verilog
 	cp $(LEF) lef/
+	mkdir -p lib verilog
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - sg13g2_dlhq_1 in hold at tt, 25 C reads 1,056 pA 20 ns after GATE falls but 254 pA at the DC operating point. Stack nodes settle through sub-threshold devices over about 1 us, so every leakage figure would be several times too high.
      - high
      - Leakage is taken at the DC operating point of each stored state, seeded with the node voltages at the end of the transient that wrote the state. A 20 us transient of the worst state is the second run.
-     - Not covered yet. The characterisation issue adds the operating-point leakage, and the leakage cross-check of the high-impedance, SET and leakage cross-check issue compares it with the 20 us transient.
+     - kilt/characterise.py writes leakage at the operating point of each stored state. tests/test_characterise.py (test_leakage_against_long_transient) compares one state of sg13g2_dlhq_1 with a 20 us transient within 3% and shows that 20 ns after the change reads more than twice as high. The leakage cross-check of the high-impedance, SET and leakage cross-check issue extends this to every cell.
    * - R2 Static current in the textbook ISST
      - With A = 1, B = 0 and Y held at 1, the rail-side NMOS and the feedback NMOS both conduct, and tens of microamps flow for as long as the inputs disagree. The PMOS side does the same with Y at 0.
      - high
@@ -36,7 +36,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - GATE falls after the last-column output that feeds a1 has switched but before the other three have. These float and share charge with a2 to a4, Q reads correctly, and the stale nodes leak away in about 2 us at hot, after which Q can flip in standby.
      - medium
      - Setup, hold and pulse width pass only when every storage node is within 10% of its new rail 20 ns after GATE falls.
-     - Not covered yet. The characterisation issue adds the pass rule with the unit case with Q new and three last-column outputs old, which must fail.
+     - kilt/measure.py (settled) is the pass rule of every setup, hold and pulse-width search in kilt/characterise.py. tests/test_measure.py (test_settled_one_storage_node_left_behind) has Q and three storage nodes at their new values and the fourth not, which must fail. The rule reaches a matrix latch only when the matrix latch issue characterises one.
    * - R6 Unnamed nets in a fault copy
      - A planted layout fault leaves the inner nets of the copy unnamed after extraction, because only nets labelled in the top cell keep their names. A lookup of a1 to d4 by name would crash, and the fault entry would fail on a correct design.
      - high
@@ -51,7 +51,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - The grids need about 3,600 runs a corner for the eight cells and 10,700 over three corners. At 1.1 s a run this takes about 25 minutes, and CI would end near 70 minutes against the 60-minute limit.
      - high
      - Each ngspice process runs one cell at one corner and loops over the grid. Rise and fall share one transient, constraint searches take 6 steps bracketed from the neighbouring grid point, and the budget was recounted.
-     - Not covered yet. The characterisation issue measures the run times and replaces the estimates in the run budget.
+     - kilt/characterise.py runs one ngspice process for each arc, leakage set or constraint search of a cell and corner, loops over its grid with alterparam, reset and tran, and prints runs and seconds for each cell and corner. doc/ci_budget.rst gives the measured figures and the projection for eight cells.
    * - R9 Benches run at every corner
      - ``signoff`` runs a command bench once for each configured corner, and the corners of a row only select which results are judged. Strike benches limited to two corners cannot be configured.
      - medium
@@ -66,7 +66,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - sg13g2_dlhq_1 needs 0.080 ns at a GATE slew of 0.0186 ns and 4.138 ns at 2.507 ns. The cell must work at the Liberty width and fail 30% below it, which one number cannot meet over a factor of 50 in width.
      - medium
      - Minimum pulse width is characterised on the four GATE or CLK slews of the kit's index.
-     - Not covered yet. The ki_isst_1 and ki_dicelat_1 issue adds the latch arcs, which the Liberty checks of ``signoff run`` re-simulate.
+     - kilt/characterise.py searches the pulse width at each of the kit's four GATE slews (WIDTH_SLEWS) and the Liberty writer gives it on that index. It has run on sg13g2_dlhq_1 only, outside CI. The ki_dicelat_1 issue adds the first latch of ours, whose width the arcs check of ``signoff run`` re-simulates.
    * - R12 No KLayout cross-reference for the adjacency deck
      - ``signoff extract`` runs Magic and netgen and writes no KLayout LVS cross-reference, so the adjacency deck would fail inside the multiple-node bench.
      - medium
@@ -86,7 +86,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - A run with OMP_NUM_THREADS=1 still used two threads.
      - low
      - The project .spiceinit contains ``set num_threads=1``.
-     - Not covered yet. The characterisation issue adds the .spiceinit with the ngspice runner, and the run budget it measures assumes one thread for each run.
+     - kilt/spice.py writes a .spiceinit with ``set num_threads=1`` into the folder of every run, and the measured run budget in doc/ci_budget.rst counts one thread for each run.
    * - S1 Qcrit measures an excursion, and recovery sees only short strikes
      - A node of sg13g2_dlhq_1 can cross VDD/2, return and keep its data, so its Qcrit is below the charge that upsets the latch, and an immune DICE node shows a similar figure. A node restored by about 100 uA has a Qcrit near 8 fC. A strike of 2 Qcrit exceeds the restoring current for about 65 ps and one of 100 fC for about 155 ps, so a latch whose error needs 100 ps to spread passes at 2 Qcrit but is upset within the strike range.
      - high

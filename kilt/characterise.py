@@ -1,0 +1,770 @@
+"""Characterisation of KILT cells from the netlist that `signoff extract` writes."""
+
+import argparse
+import json
+import os
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from kilt import measure, spice
+from kilt.measure import MeasureError
+from kilt.spice import SpiceError
+
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+CONSTRAINT_SLEWS = (0.0186, 0.51636, 2.5074)
+WIDTH_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
+
+# the index slew is the 20% to 80% time of a straight ramp
+RAMP_SHARE = 0.6
+FAST_SLEW = SLEWS[0]
+CAPACITANCE_POINT = (1, 1)
+
+CONSTRAINT_SETTLE = 20.0
+CONSTRAINT_STEPS = 6
+FIRST_STEPS = 10
+FIRST_BRACKET = (-1.0, 1.0)
+BRACKET_TRIES = 4
+WIDTH_BRACKET = (0.01, 2.0)
+
+KINDS = ("celement", "latch")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    kind: str
+    inputs: list
+    output: str
+    storage: dict
+    netlist: Path
+    ports: list
+    data: str = ""
+    enable: str = ""
+    area: float = 0.0
+    nets: list = field(default_factory=list)
+
+    def node(self, port, copy=""):
+        return f"{port.lower()}{copy}"
+
+
+def ramp(slew):
+    return slew / RAMP_SHARE
+
+
+def edge_step(slew, load):
+    """Largest time step of an arc run: a tenth of the faster of the input ramp and the output edge."""
+    return max(0.002, min(ramp(slew), 0.03 + 4.0 * load) / 10)
+
+
+def settle_time(load, where):
+    """Time allowed for the output to finish an edge into `load` pF."""
+    scale = 1.0 if where.process == "tt" and where.vdd >= 1.2 else 1.6
+    return scale * (0.6 + 16.0 * load)
+
+
+def read_area(lef):
+    if lef is None:
+        return 0.0
+    path = Path(lef)
+    if not path.is_file():
+        raise CharacteriseError(f"no LEF {lef}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M)
+    if not size:
+        raise CharacteriseError(f"{lef}: no SIZE")
+    return round(float(size[1]) * float(size[2]), 6)
+
+
+def internal_nets(netlist, name):
+    text = Path(netlist).read_text()
+    body = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise CharacteriseError(f"{netlist}: no subcircuit {name}")
+    ports = set(body[1].split())
+    nets = set()
+    for line in body[2].splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        count = {"x": 4, "m": 4, "c": 2, "r": 2}.get(words[0][0].lower())
+        if count:
+            nets.update(words[1 : 1 + count])
+    return sorted(nets - ports)
+
+
+def load_cell(description, netlist, lef=None):
+    path = Path(description)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{description}: unreadable cell description ({error})") from error
+    name = table.get("cell") or path.stem
+    kind = table.get("kind")
+    if kind not in KINDS:
+        raise CharacteriseError(f"{description}: kind must be one of {', '.join(KINDS)}, not {kind!r}")
+    try:
+        cell = Cell(
+            name=name,
+            kind=kind,
+            inputs=list(table["inputs"]),
+            output=table["output"],
+            storage=dict(table.get("storage", {})),
+            netlist=Path(netlist).resolve(),
+            ports=spice.ports(netlist, name),
+            data=table.get("data", ""),
+            enable=table.get("enable", ""),
+            area=read_area(lef),
+        )
+    except KeyError as error:
+        raise CharacteriseError(f"{description}: no {error.args[0]}") from error
+    except SpiceError as error:
+        raise CharacteriseError(str(error)) from error
+    if kind == "celement" and len(cell.inputs) != 2:
+        raise CharacteriseError(f"{description}: a C-element has two inputs")
+    if kind == "latch" and {cell.data, cell.enable} != set(cell.inputs):
+        raise CharacteriseError(f"{description}: a latch needs data and enable among its inputs")
+    for node, polarity in cell.storage.items():
+        if polarity.lstrip("!") != cell.output:
+            raise CharacteriseError(f"{description}: storage node {node} must follow {cell.output} or !{cell.output}")
+    missing = [port for port in cell.inputs + [cell.output, "VDD", "VSS"] if port not in cell.ports]
+    if missing:
+        raise CharacteriseError(f"{netlist}: {name} has no port {', '.join(missing)}")
+    cell.nets = internal_nets(netlist, name)
+    for node in cell.storage:
+        if node not in cell.nets:
+            raise CharacteriseError(f"{netlist}: {name} has no net {node}")
+    return cell
+
+
+def stored_levels(cell, bit):
+    """{net: 0 or 1} for the output and every storage node when the cell stores bit."""
+    levels = {cell.output: bit}
+    for node, polarity in cell.storage.items():
+        levels[node] = bit if not polarity.startswith("!") else 1 - bit
+    return levels
+
+
+# waveforms
+
+def pwl(level, edges, vdd):
+    """Points of a piecewise-linear source: a start level, then (start time, ramp, level) edges."""
+    points = [(0.0, level * vdd)]
+    for start, length, target in sorted(edges):
+        if start < points[-1][0]:
+            raise CharacteriseError(f"overlapping edges at {start:.4g} ns")
+        points.append((start, level * vdd))
+        points.append((start + length, target * vdd))
+        level = target
+    return points
+
+
+def pulse(start, width, length, high, vdd):
+    """Points of a pulse whose 50% points lie width apart, cut to a triangle when too short for its ramps."""
+    if width <= 0:
+        raise CharacteriseError(f"pulse width {width:.4g} ns is not positive")
+    if width >= length:
+        peak = (start + length, start + width)
+        level = high
+    else:
+        middle = start + (width + length) / 2
+        peak = (middle, middle + 1e-6)
+        level = high * (width + length) / (2 * length)
+    end = start + width + length
+    return [(0.0, 0.0), (start, 0.0), (peak[0], level * vdd), (peak[1], level * vdd), (end, 0.0)]
+
+
+@dataclass
+class Point:
+    label: str
+    sources: dict
+    stop: float
+    step: float
+    load: float = 0.0
+
+
+class Job:
+    """One ngspice process: every point of a grid, looped with alterparam, reset and tran."""
+
+    def __init__(self, cell, where, folder):
+        self.cell = cell
+        self.where = where
+        self.folder = Path(folder)
+        self.runs = 0
+
+    def deck(self, points, probes):
+        shape = {pin: len(levels) for pin, levels in points[0].sources.items()}
+        for point in points:
+            if {pin: len(levels) for pin, levels in point.sources.items()} != shape:
+                raise CharacteriseError(f"point {point.label}: source shape differs within a job")
+        nodes = " ".join(self.cell.node(port) for port in self.cell.ports)
+        lines = [f"* {self.cell.name} at {self.where.name}", spice.header(self.where).rstrip()]
+        lines += [f".include {self.cell.netlist}", f"xdut {nodes} {self.cell.name}"]
+        lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0", f"cload {self.cell.node(self.cell.output)} 0 {{cload}}"]
+        params = {"cload": 1e-15}
+        for pin, count in shape.items():
+            node = self.cell.node(pin)
+            terms = " ".join(f"{{{node}_t{k}}} {{{node}_v{k}}}" for k in range(count))
+            lines.append(f"v{node} {node} 0 pwl({terms})")
+            params.update({f"{node}_t{k}": 0.0 for k in range(count)})
+            params.update({f"{node}_v{k}": 0.0 for k in range(count)})
+        lines.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in params.items()))
+        lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+        for index, point in enumerate(points):
+            values = {"cload": max(point.load, 1e-18) * 1e-12}
+            for pin, levels in point.sources.items():
+                node = self.cell.node(pin)
+                for k, (when, level) in enumerate(levels):
+                    values[f"{node}_t{k}"] = when * 1e-9
+                    values[f"{node}_v{k}"] = level
+            lines += [f"alterparam {name}={value:.9g}" for name, value in values.items()]
+            lines += ["reset", f"tran {point.step * 1e-9:.4g} {point.stop * 1e-9:.6g} 0 {point.step * 1e-9:.4g}"]
+            lines.append(f"wrdata point{index}.txt " + " ".join(probes))
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def simulate(self, points, probes, round_name="grid"):
+        folder = self.folder / round_name
+        try:
+            spice.run(self.deck(points, probes), folder)
+            self.runs += len(points)
+            return [spice.waveforms(folder / f"point{index}.txt") for index in range(len(points))]
+        except SpiceError as error:
+            raise CharacteriseError(f"{self.cell.name} at {self.where.name}: {error}") from error
+
+
+def probes_for(cell, pins):
+    names = [f"v({cell.node(pin)})" for pin in pins + [cell.output]]
+    names += [f"i(v{cell.node(pin)})" for pin in pins]
+    names += ["i(vvdd)"] + [f"v(xdut.{node})" for node in cell.storage]
+    return names
+
+
+def fail(cell, where, label, error):
+    raise CharacteriseError(f"{cell.name} at {where.name}, {label}: {error}") from error
+
+
+# delay, slew, energy and input charge of one arc
+
+@dataclass
+class Edge:
+    related_rising: bool
+    output_rising: bool
+    start: float
+    stop: float
+
+
+def arc_point(cell, where, waves, edges, related, load):
+    """{rise, fall}: delay, transition and energy of each edge, and the related pin's charge."""
+    vdd = where.vdd
+    time = waves["time"] * 1e9
+    source = waves[f"v({cell.node(related)})"]
+    target = waves[f"v({cell.node(cell.output)})"]
+    supply = -waves["i(vvdd)"]
+    driver = -waves[f"i(v{cell.node(related)})"]
+    results = {}
+    for edge in edges:
+        side = "rise" if edge.output_rising else "fall"
+        settled = measure.value_at(time, target, edge.stop - 0.001)
+        if abs(settled - (vdd if edge.output_rising else 0.0)) > 0.02 * vdd:
+            raise MeasureError(f"output {side} not settled by {edge.stop:.4g} ns ({settled:.4g} V)")
+        found = {
+            "delay": measure.delay(time, source, target, vdd, edge.related_rising, edge.output_rising, edge.start, edge.stop),
+            "transition": measure.transition(time, target, vdd, edge.output_rising, edge.start, edge.stop),
+        }
+        quiet = measure.value_at(time, supply, edge.stop - 0.001)
+        energy = vdd * (measure.integral(time, supply, edge.start, edge.stop) - quiet * (edge.stop - edge.start)) * 1e-9
+        if edge.output_rising:
+            energy -= load * 1e-12 * vdd**2
+        found["energy"] = energy * 1e12
+        charge = measure.integral(time, driver, edge.start, edge.stop) * 1e-9
+        found["capacitance"] = abs(charge) / vdd * 1e12
+        results[side] = found
+    return results
+
+
+def celement_arc_points(cell, where, related, slews=SLEWS, loads=LOADS):
+    """Related pin rises with the other input high, then falls with it low."""
+    side = next(pin for pin in cell.inputs if pin != related)
+    fast = ramp(FAST_SLEW)
+    points, edges = [], []
+    for slew in slews:
+        for load in loads:
+            length = ramp(slew)
+            settle = settle_time(load, where)
+            rise_at = 0.3
+            side_fall = rise_at + length + settle
+            fall_at = side_fall + 0.2
+            stop = fall_at + length + settle
+            sources = {
+                side: pwl(0, [(0.1, fast, 1), (side_fall, fast, 0)], where.vdd),
+                related: pwl(0, [(rise_at, length, 1), (fall_at, length, 0)], where.vdd),
+            }
+            points.append(Point(f"{related} slew {slew} load {load}", sources, stop, edge_step(slew, load), load))
+            edges.append([Edge(True, True, rise_at, side_fall), Edge(False, False, fall_at, stop)])
+    return points, edges
+
+
+def latch_data_points(cell, where, slews=SLEWS, loads=LOADS):
+    """D rises and falls while GATE holds the latch transparent."""
+    points, edges = [], []
+    for slew in slews:
+        for load in loads:
+            length = ramp(slew)
+            settle = settle_time(load, where)
+            rise_at = 0.3
+            fall_at = rise_at + length + settle
+            stop = fall_at + length + settle
+            sources = {
+                cell.enable: pwl(1, [], where.vdd),
+                cell.data: pwl(0, [(rise_at, length, 1), (fall_at, length, 0)], where.vdd),
+            }
+            points.append(Point(f"{cell.data} slew {slew} load {load}", sources, stop, edge_step(slew, load), load))
+            edges.append([Edge(True, True, rise_at, fall_at), Edge(False, False, fall_at, stop)])
+    return points, edges
+
+
+def latch_enable_points(cell, where, slews=SLEWS, loads=LOADS):
+    """GATE opens onto D = 1 with Q at 0, then onto D = 0 with Q at 1."""
+    fast = ramp(FAST_SLEW)
+    points, edges = [], []
+    for slew in slews:
+        for load in loads:
+            length = ramp(slew)
+            settle = settle_time(load, where)
+            first = 1.0
+            close = first + length + settle
+            second = close + 1.0
+            stop = second + length + settle
+            sources = {
+                cell.enable: pwl(1, [(0.1, fast, 0), (first, length, 1), (close, fast, 0), (second, length, 1)], where.vdd),
+                cell.data: pwl(0, [(0.4, fast, 1), (close + 0.5, fast, 0)], where.vdd),
+            }
+            points.append(Point(f"{cell.enable} slew {slew} load {load}", sources, stop, edge_step(slew, load), load))
+            edges.append([Edge(True, True, first, close), Edge(True, False, second, stop)])
+    return points, edges
+
+
+def arc_job(cell, where, folder, related, slews=SLEWS, loads=LOADS):
+    job = Job(cell, where, folder)
+    if cell.kind == "celement":
+        points, edges = celement_arc_points(cell, where, related, slews, loads)
+    elif related == cell.data:
+        points, edges = latch_data_points(cell, where, slews, loads)
+    else:
+        points, edges = latch_enable_points(cell, where, slews, loads)
+    waves = job.simulate(points, probes_for(cell, cell.inputs))
+    tables = {side: {name: [[0.0] * len(loads) for _ in slews] for name in ("delay", "transition", "energy")} for side in ("rise", "fall")}
+    capacitance = {}
+    for index, (point, wave, point_edges) in enumerate(zip(points, waves, edges)):
+        i, j = divmod(index, len(loads))
+        try:
+            found = arc_point(cell, where, wave, point_edges, related, point.load)
+        except MeasureError as error:
+            fail(cell, where, point.label, error)
+        for side in ("rise", "fall"):
+            for name in ("delay", "transition", "energy"):
+                tables[side][name][i][j] = found[side][name]
+        if (i, j) == CAPACITANCE_POINT or len(points) == 1:
+            capacitance = {side: found[side]["capacitance"] for side in ("rise", "fall")}
+    return {"related": related, "tables": tables, "capacitance": capacitance, "runs": job.runs}
+
+
+# leakage at the DC operating point of every stable state
+
+def states(cell):
+    """(when, first input levels, last input levels, stored bit) for every stable state."""
+    found = []
+    if cell.kind == "celement":
+        first_pin, second_pin = cell.inputs
+        for a in (0, 1):
+            for b in (0, 1):
+                held = [a] if a == b else [0, 1]
+                for bit in held:
+                    when = "&".join(
+                        f"{'' if level else '!'}{pin}" for pin, level in ((first_pin, a), (second_pin, b), (cell.output, bit))
+                    )
+                    found.append((when, {first_pin: bit, second_pin: bit}, {first_pin: a, second_pin: b}, bit))
+    else:
+        for d in (0, 1):
+            for gate in (0, 1):
+                for bit in ([d] if gate else [0, 1]):
+                    when = "&".join(
+                        f"{'' if level else '!'}{pin}" for pin, level in ((cell.data, d), (cell.enable, gate), (cell.output, bit))
+                    )
+                    first = {cell.data: bit, cell.enable: 1}
+                    found.append((when, first, {cell.data: d, cell.enable: gate}, bit))
+    return found
+
+
+def leakage_deck(cell, where, entries, transient, nodesets=None, stop=12.0, step=0.1):
+    """One copy of the cell for each state, each with its own supply and input sources."""
+    lines = [f"* {cell.name} leakage at {where.name}", spice.header(where).rstrip(), f".include {cell.netlist}"]
+    fast = ramp(FAST_SLEW)
+    probes, prints = [], []
+    for copy, (when, first, last, bit) in enumerate(entries):
+        suffix = f"_{copy}"
+        nodes = " ".join(cell.node(port, suffix) for port in cell.ports)
+        lines += [f"x{copy} {nodes} {cell.name}", f"vvdd{suffix} vdd{suffix} 0 {{vdd}}", f"vvss{suffix} vss{suffix} 0 0"]
+        # inputs change one at a time, the enable first, to write the state
+        order = sorted(cell.inputs, key=lambda pin: pin != cell.enable)
+        for pin in cell.inputs:
+            node = cell.node(pin, suffix)
+            if transient:
+                start = 1.0 + order.index(pin)
+                points = pwl(first[pin], [(start, fast, last[pin])] if first[pin] != last[pin] else [], where.vdd)
+                terms = " ".join(f"{t * 1e-9:.6g} {v:.6g}" for t, v in points)
+                lines.append(f"v{node} {node} 0 pwl({terms})")
+            else:
+                lines.append(f"v{node} {node} 0 {last[pin] * where.vdd:.6g}")
+        watched = [cell.output] + list(cell.storage)
+        for net in watched:
+            node = cell.node(net, suffix) if net == cell.output else f"x{copy}.{net}"
+            prints.append((f"s{copy}_level_{net.lower()}", f"v({node})"))
+        for source in [f"vvdd{suffix}"] + [f"v{cell.node(pin, suffix)}" for pin in cell.inputs]:
+            prints.append((f"s{copy}_current_{source}", f"i({source})"))
+            probes.append(f"i({source})")
+        probes += [f"v(x{copy}.{net})" for net in cell.nets]
+        probes += [f"v({cell.node(cell.output, suffix)})"]
+    if nodesets:
+        lines.append(".nodeset " + " ".join(f"v({node})={level:.9g}" for node, level in nodesets.items()))
+    lines += [".control"]
+    if transient:
+        # gear integration, because the trapezoidal rule rings at the long steps of a quiet transient
+        lines += ["set wr_singlescale", "set wr_vecnames", "option method=gear"]
+        lines += [f"tran 1p {stop:g}n 0 {step:g}n", "wrdata states.txt " + " ".join(probes)]
+    else:
+        lines += ["op"] + [f"let {name} = {expression}" for name, expression in prints]
+        lines += ["print " + " ".join(name for name, _ in prints)]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", prints
+
+
+def leakage_job(cell, where, folder):
+    entries = states(cell)
+    folder = Path(folder)
+    try:
+        waves = leakage_transient(cell, where, entries, folder / "write", 12.0, 0.1)
+        nodesets = {}
+        for name, values in waves.items():
+            if name.startswith("v(x") or re.fullmatch(r"v\(\w+_\d+\)", name):
+                nodesets[name[2:-1]] = float(values[-1])
+        deck, _ = leakage_deck(cell, where, entries, transient=False, nodesets=nodesets)
+        values = spice.printed(spice.run(deck, folder / "op"))
+    except SpiceError as error:
+        raise CharacteriseError(f"{cell.name} at {where.name}, leakage: {error}") from error
+    return {"leakage": leakage_power(cell, where, entries, values), "runs": 2}
+
+
+def leakage_power(cell, where, entries, values):
+    """Power drawn from every source of each copy, after checking that the copy held its state."""
+    found = []
+    for copy, (when, first, last, bit) in enumerate(entries):
+        try:
+            levels = {net: values[f"s{copy}_level_{net.lower()}"] for net in [cell.output] + list(cell.storage)}
+        except KeyError as error:
+            raise CharacteriseError(f"{cell.name} at {where.name}, state {when}: no operating point for {error}") from error
+        wrong = measure.settled(levels, stored_levels(cell, bit), where.vdd)
+        if wrong:
+            raise CharacteriseError(
+                f"{cell.name} at {where.name}, state {when}: {', '.join(wrong)} left the stored value at the operating point"
+            )
+        power = 0.0
+        for source, level in [(f"vvdd_{copy}", 1)] + [(f"v{cell.node(pin, '_' + str(copy))}", last[pin]) for pin in cell.inputs]:
+            key = f"s{copy}_current_{source}"
+            if key not in values:
+                raise CharacteriseError(f"{cell.name} at {where.name}, state {when}: no current for {source}")
+            power -= level * where.vdd * values[key]
+        found.append({"when": when, "power": power * 1e12})
+    return found
+
+
+def leakage_transient(cell, where, entries, folder, stop, step):
+    """Waveforms of the copies of leakage_deck written and held for `stop` ns."""
+    deck, _ = leakage_deck(cell, where, entries, transient=True, stop=stop, step=step)
+    spice.run(deck, folder)
+    return spice.waveforms(Path(folder) / "states.txt")
+
+
+# setup, hold and pulse width of latches
+
+def constraint_points(cell, where, kind, rising, data_slew, enable_slew, separations):
+    """Points that place the data edge `separation` ns from the closing enable edge."""
+    data_length, enable_length = ramp(data_slew), ramp(enable_slew)
+    base = 2.5 + data_length + enable_length
+    points = []
+    for separation in separations:
+        old = 0 if rising else 1
+        if kind == "setup":
+            data_middle, enable_middle = base, base + separation
+        else:
+            enable_middle, data_middle = base, base + separation
+        sources = {
+            cell.enable: pwl(1, [(enable_middle - enable_length / 2, enable_length, 0)], where.vdd),
+            cell.data: pwl(old, [(data_middle - data_length / 2, data_length, 1 - old)], where.vdd),
+        }
+        stop = max(data_middle + data_length / 2, enable_middle + enable_length / 2) + CONSTRAINT_SETTLE
+        label = f"{kind} {'rise' if rising else 'fall'} data slew {data_slew} enable slew {enable_slew} at {separation:.4g}"
+        points.append(Point(label, sources, stop, 0.02))
+    return points
+
+
+def width_points(cell, where, bit, enable_slew, widths):
+    fast = ramp(FAST_SLEW)
+    length = ramp(enable_slew)
+    points = []
+    for width in widths:
+        start = 1.0
+        enable = [(0.0, where.vdd), (0.1, where.vdd), (0.1 + fast, 0.0)] + pulse(start, width, length, 1, where.vdd)[1:]
+        sources = {cell.enable: enable, cell.data: pwl(1 - bit, [(0.5, fast, bit)], where.vdd)}
+        stop = start + width + length + CONSTRAINT_SETTLE
+        points.append(Point(f"width {bit} enable slew {enable_slew} at {width:.4g}", sources, stop, 0.02))
+    return points
+
+
+def final_levels(cell, wave):
+    levels = {cell.output: float(wave[f"v({cell.node(cell.output)})"][-1])}
+    for node in cell.storage:
+        levels[node] = float(wave[f"v(xdut.{node})"][-1])
+    return levels
+
+
+def passes(cell, where, wave, bit):
+    return not measure.settled(final_levels(cell, wave), stored_levels(cell, bit), where.vdd)
+
+
+def bisect(trial, low, high, steps, tries=BRACKET_TRIES):
+    """Least x in [low, high] at which trial passes, as the passing end of the last bracket.
+
+    trial(list of x) -> list of bools, one ngspice run for each call. The bracket is widened
+    by its own width up to `tries` times when both ends pass or both fail.
+    """
+    for _ in range(tries + 1):
+        low_passes, high_passes = trial([low, high])
+        if not low_passes and high_passes:
+            break
+        width = high - low
+        if low_passes:
+            low, high = low - width, low
+        else:
+            low, high = high, high + width
+    else:
+        raise CharacteriseError(f"no pass and fail bracket found down to {low:.4g} or up to {high:.4g}")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if trial([middle])[0]:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def constraint_job(cell, where, folder, kind, rising, slews=CONSTRAINT_SLEWS):
+    job = Job(cell, where, folder)
+    stored = 1 if rising else 0
+    expected = stored if kind == "setup" else 1 - stored
+    table = [[0.0] * len(slews) for _ in slews]
+    rounds = 0
+    previous = None
+    for i, data_slew in enumerate(slews):
+        for j, enable_slew in enumerate(slews):
+
+            def trial(separations):
+                nonlocal rounds
+                rounds += 1
+                points = constraint_points(cell, where, kind, rising, data_slew, enable_slew, separations)
+                waves = job.simulate(points, probes_for(cell, cell.inputs), f"round{rounds}")
+                return [passes(cell, where, wave, expected) for wave in waves]
+
+            if previous is None:
+                low, high, steps = *FIRST_BRACKET, FIRST_STEPS
+            else:
+                neighbour, (di, dj) = previous
+                half = 0.1 + 0.25 * (abs(slews[i] - slews[di]) + abs(slews[j] - slews[dj]))
+                low, high, steps = neighbour - half, neighbour + half, CONSTRAINT_STEPS
+            try:
+                table[i][j] = bisect(trial, low, high, steps)
+            except (CharacteriseError, MeasureError) as error:
+                fail(cell, where, f"{kind} {'rise' if rising else 'fall'} at data slew {data_slew}, enable slew {enable_slew}", error)
+            previous = (table[i][j], (i, j))
+        previous = (table[i][0], (i, 0))
+    name = f"{kind}_falling"
+    return {"constraint": name, "side": "rise" if rising else "fall", "table": table, "runs": job.runs}
+
+
+def widest(found):
+    """The pulse width that writes every stored value: the largest of {bit: width}."""
+    if not found:
+        raise CharacteriseError("no pulse width found")
+    return max(found.values())
+
+
+def width_job(cell, where, folder, slews=WIDTH_SLEWS):
+    job = Job(cell, where, folder)
+    widths = []
+    rounds = 0
+    for enable_slew in slews:
+        found = {}
+        for bit in (1, 0):
+
+            def trial(values):
+                nonlocal rounds
+                rounds += 1
+                points = width_points(cell, where, bit, enable_slew, values)
+                waves = job.simulate(points, probes_for(cell, cell.inputs), f"round{rounds}")
+                return [passes(cell, where, wave, bit) for wave in waves]
+
+            low, high = WIDTH_BRACKET
+            try:
+                found[bit] = bisect(trial, low, high + ramp(enable_slew), FIRST_STEPS)
+            except (CharacteriseError, MeasureError) as error:
+                fail(cell, where, f"pulse width storing {bit} at enable slew {enable_slew}", error)
+        widths.append(widest(found))
+    return {"width": widths, "runs": job.runs}
+
+
+# agreement with the kit's own tables for sg13g2_dlhq_1
+
+KIT_RATIO = (0.7, 1.4)
+KIT_CONSTRAINT_MARGIN = 0.020
+
+
+def agrees_with_kit(ours, kit, constraint=False):
+    """A ratio within 0.7 to 1.4 or, for setup and hold, a difference of at most 20 ps."""
+    low, high = KIT_RATIO
+    if kit != 0 and low <= ours / kit <= high:
+        return True
+    return constraint and abs(ours - kit) <= KIT_CONSTRAINT_MARGIN
+
+
+# one cell at one corner
+
+def jobs(cell, where, folder):
+    folder = Path(folder) / cell.name / where.name
+    found = [(f"arc {pin}", lambda pin=pin: arc_job(cell, where, folder / f"arc_{pin}", pin)) for pin in cell.inputs]
+    found.append(("leakage", lambda: leakage_job(cell, where, folder / "leakage")))
+    if cell.kind == "latch":
+        for kind in ("setup", "hold"):
+            for rising in (True, False):
+                name = f"{kind}_{'rise' if rising else 'fall'}"
+                found.append((name, lambda kind=kind, rising=rising, name=name: constraint_job(cell, where, folder / name, kind, rising)))
+        found.append(("width", lambda: width_job(cell, where, folder / "width")))
+    return found
+
+
+def arc_entry(cell, result):
+    related = result["related"]
+    tables = result["tables"]
+    if cell.kind == "celement":
+        other = next(pin for pin in cell.inputs if pin != related)
+        kind, sense, whens = "combinational", "positive_unate", (other, f"!{other}")
+    elif related == cell.data:
+        kind, sense, whens = "combinational", "positive_unate", (None, None)
+    else:
+        kind, sense, whens = "rising_edge", "non_unate", (None, None)
+    entry = {"related": related, "timing_type": kind, "timing_sense": sense}
+    for side, when in zip(("rise", "fall"), whens):
+        entry[side] = {"when": when, **tables[side]}
+    return entry
+
+
+def record(cell, where, results):
+    arcs = [result for result in results if "tables" in result]
+    found = {
+        "cell": cell.name,
+        "corner": {"name": where.name, "process": where.process, "vdd": where.vdd, "temp": where.temp},
+        "area_um2": cell.area,
+        "kind": cell.kind,
+        "inputs": cell.inputs,
+        "output": cell.output,
+        "pins": {},
+        "delay_index": {"slew": list(SLEWS), "load": list(LOADS)},
+        "arcs": [arc_entry(cell, result) for result in sorted(arcs, key=lambda result: cell.inputs.index(result["related"]))],
+        "leakage": next(result["leakage"] for result in results if "leakage" in result),
+    }
+    for result in arcs:
+        found["pins"][result["related"]] = {
+            "rise_capacitance": result["capacitance"]["rise"],
+            "fall_capacitance": result["capacitance"]["fall"],
+        }
+    if cell.kind == "latch":
+        found["latch"] = {"data": cell.data, "enable": cell.enable}
+        found["constraint_index"] = list(CONSTRAINT_SLEWS)
+        constraints = {}
+        for result in results:
+            if "constraint" in result:
+                entry = constraints.setdefault(
+                    result["constraint"], {"pin": cell.data, "related": cell.enable, "timing_type": result["constraint"]}
+                )
+                entry[result["side"]] = result["table"]
+        found["constraints"] = [constraints[name] for name in ("setup_falling", "hold_falling")]
+        width = next(result["width"] for result in results if "width" in result)
+        found["pulse_width"] = {"pin": cell.enable, "index": list(WIDTH_SLEWS), "high": width}
+    return found
+
+
+def characterise(cells, corners, folder, workers=None):
+    """{(cell, corner): record}, with every job of every cell and corner spread over the workers."""
+    tasks = []
+    for cell in cells:
+        for where in corners:
+            for name, call in jobs(cell, where, folder):
+                tasks.append((cell, where, name, call))
+
+    def timed(task):
+        begin = time.monotonic()
+        result = task[3]()
+        return result, time.monotonic() - begin
+
+    with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
+        outcomes = list(pool.map(timed, tasks))
+    records, usage = {}, {}
+    for (cell, where, _, _), (result, seconds) in zip(tasks, outcomes):
+        records.setdefault((cell.name, where.name), (cell, where, []))[2].append(result)
+        runs, total = usage.get((cell.name, where.name), (0, 0.0))
+        usage[(cell.name, where.name)] = (runs + result["runs"], total + seconds)
+    built = {key: record(cell, where, results) for key, (cell, where, results) in records.items()}
+    return built, usage
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kilt.characterise")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", action="append", required=True)
+    parser.add_argument("--output", default="build/char")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--runs", default="build/char/runs")
+    arguments = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        where = [spice.corner(name) for name in arguments.corner]
+        cells = []
+        for name in arguments.cells:
+            description = Path("cells") / name / f"{name}.toml"
+            lef = Path(arguments.lef) / f"{name}.lef"
+            cells.append(load_cell(description, Path(arguments.extracted) / f"{name}.spice", lef))
+        records, usage = characterise(cells, where, arguments.runs)
+    except (CharacteriseError, SpiceError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for (cell, corner), found in sorted(records.items()):
+        path = Path(arguments.output) / corner / f"{cell}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(found, indent=1) + "\n")
+        runs, seconds = usage[(cell, corner)]
+        print(f"characterised {cell} at {corner}: {runs} runs, {seconds:.1f} s of ngspice jobs")
+    print(f"characterisation took {time.monotonic() - started:.1f} s on {os.cpu_count()} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -6,11 +6,28 @@ KILT (Keeper-Interlocked Latch Trials) is a library of upset-hardened storage ce
 
 | Cell | Function | Pins | Transistors | Width | State |
 |---|---|---|---|---|---|
-| ki_cel2_1 | Two-input C-element, Y takes the common value when A and B agree and holds otherwise | A B Y | 8 | 3.36 um (7 sites) | drawn, LVS and DRC clean, LEF |
+| ki_cel2_1 | Two-input C-element, Y takes the common value when A and B agree and holds otherwise | A B Y | 8 | 3.36 um (7 sites) | drawn, LVS and DRC clean, LEF, Liberty at typ, slow and hot, Verilog with specify |
 
 The rest of the set (ki_isst_1, ki_dicelat_1, ki_mtxlat_1, ki_dicelat_2, ki_dnulat_1, ki_dicedff_1 and ki_cel2_2) is not built yet and stands in signoff/pending.
 
 ki_cel2_1 holds its state statically. Series input stacks drive the state node (state_b), a weak keeper (W = 0.15 um, L = 0.5 um) holds it while A and B differ, and an output inverter isolates it from the routed load. The spec rows keeper_pull_down and keeper_pull_up of signoff/kilt.toml hold the input stack against the keeper at full strength (bench cells/ki_cel2_1/keeper.sp, with Y forced opposite the new state). The state node must end within 20% of VDD of its new rail at typ, slow and hot, each at -40 C and 125 C and at 1.08 V and 1.32 V. The fast and skewed process corners (ff, fs, sf) are not locked corners, so the keeper is not checked there, and that gap stands in signoff/pending. The row conventions are in doc/row.rst.
+
+## Characterisation
+
+kilt/characterise.py simulates the netlist that `signoff extract` writes, with the models and options that `signoff` loads, and writes one record for each cell and corner. lib/kilt_CORNER.lib is written from these records by kilt/liberty.py, and verilog/CELL.v adds a specify block to the behaviour in cells/CELL/CELL.v, with the typ Liberty entry at 0.0966 ns input slew and 0.0234 pF load for each path. Each cell has a description (cells/CELL/CELL.toml) that gives its kind, its pins and its storage nodes.
+
+| Figure | Method | Grid |
+|---|---|---|
+| Delay and slew | straight-ramp input, 50% delay and 20% to 80% slew, rise and fall in one transient | the kit's 7 slews by 7 loads |
+| Internal energy | supply energy of each edge, less leakage and, on a rising output, the load's CV2 | as delay |
+| Pin capacitance | charge drawn from the input source over a full swing | at 0.0966 ns and 0.0234 pF |
+| Leakage | power from every source at the DC operating point of each stable state, seeded with the node voltages at the end of the transient that wrote it | every stable state |
+| Setup and hold | bisection of the data edge against GATE falling, 10 steps at the first grid point and 6 steps bracketed from the neighbouring one | 3 by 3 slews (0.0186, 0.51636, 2.5074 ns) |
+| Minimum pulse width | bisection, 10 steps, for both stored values | the kit's 4 GATE slews |
+
+A constraint or pulse-width trial passes only when Q and every storage node are within 10% of VDD of their new rail 20 ns after the GATE edge. A C-element's arcs carry a `when` on the other input, with rise and fall in separate timing groups, because Y rises only with the other input high and falls only with it low. Leakage agrees with a 20 us transient of the same state, and a transient read 20 ns after the change is several times too high (tests/test_characterise.py on sg13g2_dlhq_1). Until a latch of ours exists, the latch path runs in the unit tests on sg13g2_dlhq_1 only, at one grid point, against the kit's typ Liberty.
+
+Each ngspice process runs one arc, one set of leakage states or one constraint search of one cell and corner, loops over its points with `alterparam`, `reset` and `tran`, and has its own folder under build/char/runs with a .spiceinit that sets one thread. The processes are spread over `nproc` workers, and the run counts and times are in doc/ci_budget.rst.
 
 ## Use
 
@@ -18,10 +35,10 @@ The two commands below do all set-up on a fresh machine once the tools listed un
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view (layout, LEF, extracted netlists) and runs `signoff run signoff/kilt.toml` whole |
+| `make` | builds every view (layout, LEF, extracted netlists, Liberty, Verilog) and runs `signoff run signoff/kilt.toml` whole |
 | `make test` | runs the unit tests, then `make` |
 
-`make views` copies the built LEF over the committed files in lef/ after a deliberate change. `.ci/run` installs the Debian packages and the Python environment, then runs `make test`.
+`make views` copies the built LEF, Liberty and Verilog over the committed files in lef/, lib/ and verilog/ after a deliberate change. `make test` extracts the cells before the unit tests, because the characteriser's tests simulate the extracted netlists. `.ci/run` installs the Debian packages and the Python environment, then runs `make test`.
 
 ## Sign-off
 
@@ -36,7 +53,8 @@ The project needs `signoff`, the sign-off command installed on the machine. It j
 | ngspice 45 | machine | simulation inside `signoff` |
 | signoff | machine | sign-off |
 | make, patch, rsync, git, python3-venv | Debian | build and environment |
-| klayout 0.30.8, pytest 9.0.2 | PyPI | LEF generator and unit tests |
+| klayout 0.30.8, liberty-parser 0.0.29, numpy 2.4.6, pytest 9.0.2 | PyPI | LEF generator, Verilog generator, waveform measurements and unit tests |
+| Icarus Verilog | machine | compiles the generated Verilog in the unit tests |
 
 The brief allows Magic or klayout-pex for extraction. The project characterises the netlist that `signoff extract` writes with Magic, so klayout-pex is not used.
 
@@ -46,8 +64,10 @@ The brief allows Magic or klayout-pex for extraction. The project characterises 
 |---|---|
 | cells/CELL/ | schematic (CDL), layout macro and Verilog behaviour of one cell |
 | layout/ | Ruby row template and device helper |
-| kilt/ | Python package (LEF generator) |
+| kilt/ | Python package: LEF generator, ngspice runner, characteriser, Liberty writer and Verilog generator |
 | lef/ | committed LEF abstracts, written by `python3 -m kilt.lef` |
+| lib/ | committed Liberty for typ, slow and hot, written by `python -m kilt.liberty` |
+| verilog/ | committed Verilog with specify blocks, written by `python3 -m kilt.verilog` |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | row conventions and design review |
 | tests/ | unit tests and their cases |
