@@ -743,14 +743,18 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--runs", default="build/char/runs")
+    parser.add_argument("--descriptions", default="cells", help="folder of NAME/NAME.toml, or of NAME.toml")
+    parser.add_argument("--no-area", action="store_true", help="for a kit cell, which has no LEF of ours")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
     try:
         where = [spice.corner(name) for name in arguments.corner]
         cells = []
         for name in arguments.cells:
-            description = Path("cells") / name / f"{name}.toml"
-            lef = Path(arguments.lef) / f"{name}.lef"
+            description = Path(arguments.descriptions) / name / f"{name}.toml"
+            if not description.is_file():
+                description = Path(arguments.descriptions) / f"{name}.toml"
+            lef = None if arguments.no_area else Path(arguments.lef) / f"{name}.lef"
             cells.append(load_cell(description, Path(arguments.extracted) / f"{name}.spice", lef))
         records, usage = characterise(cells, where, arguments.runs)
     except (CharacteriseError, SpiceError) as error:
