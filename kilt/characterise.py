@@ -291,76 +291,78 @@ def arc_point(cell, where, waves, edges, related, load):
     return results
 
 
-def celement_arc_points(cell, where, related, slews=SLEWS, loads=LOADS):
+def celement_arc(cell, where, related):
     """Related pin rises with the other input high, then falls with it low."""
     side = next(pin for pin in cell.inputs if pin != related)
     fast = ramp(FAST_SLEW)
-    points, edges = [], []
-    for slew in slews:
-        for load in loads:
-            length = ramp(slew)
-            settle = settle_time(load, where)
-            rise_at = 0.3
-            side_fall = rise_at + length + settle
-            fall_at = side_fall + 0.2
-            stop = fall_at + length + settle
-            sources = {
-                side: pwl(0, [(0.1, fast, 1), (side_fall, fast, 0)], where.vdd),
-                related: pwl(0, [(rise_at, length, 1), (fall_at, length, 0)], where.vdd),
-            }
-            points.append(Point(f"{related} slew {slew} load {load}", sources, stop, edge_step(slew, load), load))
-            edges.append([Edge(True, True, rise_at, side_fall), Edge(False, False, fall_at, stop)])
-    return points, edges
+
+    def build(length, settle):
+        rise_at = 0.3
+        side_fall = rise_at + length + settle
+        fall_at = side_fall + 0.2
+        stop = fall_at + length + settle
+        sources = {
+            side: pwl(0, [(0.1, fast, 1), (side_fall, fast, 0)], where.vdd),
+            related: pwl(0, [(rise_at, length, 1), (fall_at, length, 0)], where.vdd),
+        }
+        return sources, [Edge(True, True, rise_at, side_fall), Edge(False, False, fall_at, stop)], stop
+
+    return build
 
 
-def latch_data_points(cell, where, slews=SLEWS, loads=LOADS):
+def latch_data_arc(cell, where):
     """D rises and falls while GATE holds the latch transparent."""
-    points, edges = [], []
-    for slew in slews:
-        for load in loads:
-            length = ramp(slew)
-            settle = settle_time(load, where)
-            rise_at = 0.3
-            fall_at = rise_at + length + settle
-            stop = fall_at + length + settle
-            sources = {
-                cell.enable: pwl(1, [], where.vdd),
-                cell.data: pwl(0, [(rise_at, length, 1), (fall_at, length, 0)], where.vdd),
-            }
-            points.append(Point(f"{cell.data} slew {slew} load {load}", sources, stop, edge_step(slew, load), load))
-            edges.append([Edge(True, True, rise_at, fall_at), Edge(False, False, fall_at, stop)])
-    return points, edges
+
+    def build(length, settle):
+        rise_at = 0.3
+        fall_at = rise_at + length + settle
+        stop = fall_at + length + settle
+        sources = {
+            cell.enable: pwl(1, [], where.vdd),
+            cell.data: pwl(0, [(rise_at, length, 1), (fall_at, length, 0)], where.vdd),
+        }
+        return sources, [Edge(True, True, rise_at, fall_at), Edge(False, False, fall_at, stop)], stop
+
+    return build
 
 
-def latch_enable_points(cell, where, slews=SLEWS, loads=LOADS):
+def latch_enable_arc(cell, where):
     """GATE opens onto D = 1 with Q at 0, then onto D = 0 with Q at 1."""
     fast = ramp(FAST_SLEW)
+
+    def build(length, settle):
+        first = 1.0
+        close = first + length + settle
+        second = close + 1.0
+        stop = second + length + settle
+        sources = {
+            cell.enable: pwl(1, [(0.1, fast, 0), (first, length, 1), (close, fast, 0), (second, length, 1)], where.vdd),
+            cell.data: pwl(0, [(0.4, fast, 1), (close + 0.5, fast, 0)], where.vdd),
+        }
+        return sources, [Edge(True, True, first, close), Edge(True, False, second, stop)], stop
+
+    return build
+
+
+def arc_points(where, related, build, slews, loads):
     points, edges = [], []
     for slew in slews:
         for load in loads:
-            length = ramp(slew)
-            settle = settle_time(load, where)
-            first = 1.0
-            close = first + length + settle
-            second = close + 1.0
-            stop = second + length + settle
-            sources = {
-                cell.enable: pwl(1, [(0.1, fast, 0), (first, length, 1), (close, fast, 0), (second, length, 1)], where.vdd),
-                cell.data: pwl(0, [(0.4, fast, 1), (close + 0.5, fast, 0)], where.vdd),
-            }
-            points.append(Point(f"{cell.enable} slew {slew} load {load}", sources, stop, edge_step(slew, load), load))
-            edges.append([Edge(True, True, first, close), Edge(True, False, second, stop)])
+            sources, point_edges, stop = build(ramp(slew), settle_time(load, where))
+            points.append(Point(f"{related} slew {slew} load {load}", sources, stop, edge_step(slew, load), load))
+            edges.append(point_edges)
     return points, edges
 
 
 def arc_job(cell, where, folder, related, slews=SLEWS, loads=LOADS):
     job = Job(cell, where, folder)
     if cell.kind == "celement":
-        points, edges = celement_arc_points(cell, where, related, slews, loads)
+        build = celement_arc(cell, where, related)
     elif related == cell.data:
-        points, edges = latch_data_points(cell, where, slews, loads)
+        build = latch_data_arc(cell, where)
     else:
-        points, edges = latch_enable_points(cell, where, slews, loads)
+        build = latch_enable_arc(cell, where)
+    points, edges = arc_points(where, related, build, slews, loads)
     waves = job.simulate(points, probes_for(cell, cell.inputs))
     tables = {side: {name: [[0.0] * len(loads) for _ in slews] for name in ("delay", "transition", "energy")} for side in ("rise", "fall")}
     capacitance = {}
