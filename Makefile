@@ -26,7 +26,7 @@ LIBERTY := $(addprefix build/,$(shell sed -n 's/^lib = \["\(.*\)"\]/\1/p' signof
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := kilt/characterise.py kilt/spice.py kilt/measure.py
 
-.PHONY: all layout lef extract lib verilog signoff test unit views clean
+.PHONY: all layout lef extract lib verilog block signoff test unit views clean
 
 all: signoff
 
@@ -62,8 +62,23 @@ verilog: $(VERILOG)
 build/verilog/%.v: cells/$$*/$$*.v $(filter %typ_1p20V_25C.lib,$(LIBERTY)) kilt/verilog.py
 	$(PYTHON) -m kilt.verilog $* --behaviour $< --liberty $(filter %typ_1p20V_25C.lib,$(LIBERTY)) --output $@
 
+# OpenROAD-flow-scripts works in build/block/flow, and the final views are copied up
+FLOW_RESULTS := build/block/flow/results/ihp-sg13g2/kilt_block/base
+BLOCK_SOURCES := block/config.mk block/kilt_block.v block/kilt_block.sdc
+
+block: build/block/6_final.gds
+
+build/block/6_final.gds build/block/6_final.odb &: $(BLOCK_SOURCES) $(GDS) $(LEF) $(LIBERTY)
+	test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME must point at the flow folder of OpenROAD-flow-scripts"; exit 1; }
+	rm -rf build/block
+	mkdir -p build/block/flow
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  KILT_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block/flow > build/block/flow.log 2>&1 \
+	  || { tail -n 40 build/block/flow.log; exit 1; }
+	cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds build/block/
+
 # signoff empties its own folder, so its last line is kept beside it
-signoff: layout lef extract lib verilog
+signoff: layout lef extract lib verilog block
 	@mkdir -p build
 	@status=0; signoff run $(CONFIG) 2>&1 | tee build/signoff.out || status=$$?; \
 	echo "signoff last line: $$(tail -n 1 build/signoff.out)"; exit $$status
@@ -82,6 +97,7 @@ test:
 	@$(call timed,unit)
 	@$(call timed,lib)
 	@$(call timed,verilog)
+	@$(call timed,block)
 	@$(call timed,signoff)
 
 views: lef lib verilog

@@ -29,13 +29,26 @@ A constraint or pulse-width trial passes only when Q and every storage node are 
 
 Each ngspice process runs one arc, one set of leakage states or one constraint search of one cell and corner, loops over its points with `alterparam`, `reset` and `tran`, and has its own folder under build/char/runs with a .spiceinit that sets one thread. The processes are spread over `nproc` workers, and the run counts and times are in doc/ci_budget.rst.
 
+## Routed block
+
+block/ holds a small design that OpenROAD-flow-scripts places and routes on the kit's ihp-sg13g2 platform with our LEF, Liberty (typ, and slow for the slow corner) and GDS from build/. Two ki_cel2_1 filter SETs on the inputs a_in and b_in, each against a delayed copy of its own input (a kit delay cell for a_in, two kit buffers for b_in). Four bits of data, mixed with the filtered inputs by kit logic, are held in a bank of three sg13g2_dlhq_1 per bit with a majority voter, which is how the payload group hardens its latches today. Three more ki_cel2_1 report when the four voted bits agree. The latch enable (gate) is the block's only clock, and no clock reaches a C-element input, because clock tree synthesis would then treat the C-element's output as a clock net.
+
+| Setting | Value | Reason |
+|---|---|---|
+| Die and core | 150 by 150 um, core 110 by 110 um | the platform's power ring needs a core of at least 100 um, 20 um inside the die |
+| Placement density | 0.5 | |
+| Tracks and fill cells | the platform's own | the routed check of `signoff` passes with them (DRC and LVS clean), so the platform is used as the kit ships it |
+| NUM_CORES | `nproc` | |
+
+`make block` runs the flow in build/block/flow, copies 6_final.odb and 6_final.gds to build/block/ and keeps the flow's output in build/block/flow.log. The flow's own `make lvs` fails as installed and is not run, because `signoff` judges the block's DRC and LVS. To add a cell to the block, instantiate it in block/kilt_block.v with its pins on real signals. The flow configuration reads every LEF and GDS in build/ and each corner's whole Liberty, so it needs no change. The routed check of `signoff` fails while a row cell of signoff/kilt.toml is missing from the block.
+
 ## Use
 
-The two commands below do all set-up on a fresh machine once the tools listed under Tools are present and PDK_ROOT points at the folder that holds ihp-sg13g2.
+The two commands below do all set-up on a fresh machine once the tools listed under Tools are present PDK_ROOT points at the folder that holds ihp-sg13g2 and FLOW_HOME at the flow folder of OpenROAD-flow-scripts.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view (layout, LEF, extracted netlists, Liberty, Verilog) and runs `signoff run signoff/kilt.toml` whole |
+| `make` | builds every view (layout, LEF, extracted netlists, Liberty, Verilog), routes the block and runs `signoff run signoff/kilt.toml` whole |
 | `make test` | runs the unit tests, then `make` |
 
 `make views` copies the built LEF, Liberty and Verilog over the committed files in lef/, lib/ and verilog/ after a deliberate change. `make test` extracts the cells before the unit tests, because the characteriser's tests simulate the extracted netlists. `.ci/run` installs the Debian packages and the Python environment, then runs `make test`.
@@ -52,6 +65,7 @@ The project needs `signoff`, the sign-off command installed on the machine. It j
 | Magic 8.3, Netgen 1.5 | machine | extraction and LVS inside `signoff` |
 | ngspice 45 | machine | simulation inside `signoff` |
 | signoff | machine | sign-off |
+| OpenROAD-flow-scripts, OpenROAD, Yosys | machine (FLOW_HOME) | the routed block |
 | make, patch, rsync, git, python3-venv | Debian | build and environment |
 | klayout 0.30.8, liberty-parser 0.0.29, numpy 2.4.6, pytest 9.0.2 | PyPI | LEF generator, Verilog generator, waveform measurements and unit tests |
 | Icarus Verilog | machine | compiles the generated Verilog in the unit tests |
@@ -68,6 +82,7 @@ The brief allows Magic or klayout-pex for extraction. The project characterises 
 | lef/ | committed LEF abstracts, written by `python3 -m kilt.lef` |
 | lib/ | committed Liberty for typ, slow and hot, written by `python -m kilt.liberty` |
 | verilog/ | committed Verilog with specify blocks, written by `python3 -m kilt.verilog` |
+| block/ | Verilog, constraints and flow configuration of the routed block |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | row conventions and design review |
 | tests/ | unit tests and their cases |
