@@ -44,7 +44,7 @@ block/ holds a small design that OpenROAD-flow-scripts places and routes on the 
 
 ## Use
 
-The two commands below do all set-up on a fresh machine once the tools listed under Tools are present PDK_ROOT points at the folder that holds ihp-sg13g2 and FLOW_HOME at the flow folder of OpenROAD-flow-scripts.
+The two commands below do all set-up on a fresh machine once the tools listed under Tools are present, PDK_ROOT points at the folder that holds ihp-sg13g2 and FLOW_HOME at the flow folder of OpenROAD-flow-scripts.
 
 | Command | What it does |
 |---|---|
