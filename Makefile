@@ -68,8 +68,9 @@ BLOCK_SOURCES := block/config.mk block/kilt_block.v block/kilt_block.sdc
 
 block: build/block/6_final.gds
 
-build/block/6_final.gds build/block/6_final.odb &: $(BLOCK_SOURCES) $(GDS) $(LEF) $(LIBERTY)
+build/block/6_final.gds build/block/6_final.odb &: $(BLOCK_SOURCES) $(GDS) $(LEF) $(LIBERTY) kilt/subcells.py
 	test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME must point at the flow folder of OpenROAD-flow-scripts"; exit 1; }
+	$(PYTHON) -m kilt.subcells $(GDS)
 	rm -rf build/block
 	mkdir -p build/block/flow
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \

@@ -1,11 +1,11 @@
 // Demonstration block: every KILT row cell beside the triplicated sg13g2_dlhq_1 bank
 
-module kilt_block (gate, d, a_in, b_in, q, a_clean, b_clean, agree);
+module kilt_block (gate, d, a_in, b_in, c_in, q, a_clean, b_clean, c_clean, agree);
   input gate;
   input [3:0] d;
-  input a_in, b_in;
+  input a_in, b_in, c_in;
   output [3:0] q;
-  output a_clean, b_clean, agree;
+  output a_clean, b_clean, c_clean, agree;
 
   // SET filters on two inputs
   wire a_delayed, b_delayed, b_stage;
@@ -14,6 +14,11 @@ module kilt_block (gate, d, a_in, b_in, q, a_clean, b_clean, agree);
   sg13g2_buf_1 b_delay_first (.A(b_in), .X(b_stage));
   sg13g2_buf_1 b_delay_second (.A(b_stage), .X(b_delayed));
   ki_cel2_1 b_filter (.A(b_in), .B(b_delayed), .Y(b_clean));
+
+  // Schmitt-trigger SET filter on a third input
+  wire c_delayed;
+  sg13g2_dlygate4sd3_1 c_delay (.A(c_in), .X(c_delayed));
+  ki_isst_1 c_filter (.A(c_in), .B(c_delayed), .Y(c_clean));
 
   // data into the bank
   wire [3:0] data = d ^ {4{a_clean & b_clean}};

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the findings of the design review of the KILT architecture (R1 to R15), which was made against the requirements alone, and each finding was fixed in the architecture. Cases S1 and S2 were raised later from a reading of the architecture, and their rules will be followed by the parts of the work that build the affected benches.
+The table keeps the findings of the design review of the KILT architecture (R1 to R15), which was made against the requirements alone, and each finding was fixed in the architecture. Cases S1 and S2 were raised later from a reading of the architecture, and their rules will be followed by the parts of the work that build the affected benches. Findings R16 to R19 come from the review of the architecture's later changes.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - With A = 1, B = 0 and Y held at 1, the rail-side NMOS and the feedback NMOS both conduct, and tens of microamps flow for as long as the inputs disagree. The PMOS side does the same with Y at 0.
      - high
      - ki_isst_1 uses a core whose feedback devices are cut off while A and B differ. Every settled state of every cell is checked for a path from VDD to VSS, with a static-path row for each cell.
-     - Not covered yet. The ki_isst_1 and ki_dicelat_1 issue draws the core, and the static-path report of the switch-level tool in the matrix latch issue checks it.
+     - ki_isst_1 puts a series device gated by B between each feedback device and its stack node. The bench isst_current (kilt/settled.py) measures the supply current of the six settled states at the DC operating point, and the row isst_settled_current bounds it at 50 nA at every corner. tests/test_isst.py runs the same bench on a textbook core in tests/cases, which draws tens of microamps, and on the extracted ki_isst_1, which passes. The static-path report of the switch-level tool in the matrix latch issue will check every cell.
    * - R3 Stack nodes away from a rail
      - The ISST mid-node behind a source-follower feedback device sits near VDD - Vt (0.6 to 0.8 V at typ). A VDD/2 flip rule gives a Qcrit near zero at typ and no flip at slow, and a recovery rule of 10% from the rail fails with no strike at all.
      - high
      - Nodes are classed as storage, stack or control nodes. Storage nodes must settle within 10% of a rail. A stack node is struck only on the drains it has and judged at the gate output above it, and recovery is measured against the settled voltage of each node.
-     - Not covered yet. The strike and critical-charge issue covers it with the critical-charge row of ki_isst_1 at all three corners.
+     - Partly. ki_isst_1's schematic names its nodes by class (core_b is the storage node, stack_n and stack_p the stack nodes, feed_n and feed_p the feedback nodes), and its description lists core_b alone as storage. The flip and recovery rules come with the strike and critical-charge issue, with the critical-charge row of ki_isst_1 at all three corners.
    * - R4 Strike on the internal complement of GATE
      - In hold, about 10 fC on the NMOS drain of gate_b pulls it below VDD/2 and 20 to 30 fC keeps it there for about 100 ps. Every input gate then conducts, D overwrites the storage nodes and Q flips in both hardened latches.
      - high
@@ -97,3 +97,23 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - medium
      - The probe applies 100 nA for 100 ns, which takes a floating 5 fF node to the other rail but moves a driven node by only a few millivolts. The tests contain a known floating node that must be reported as floating.
      - Not built yet. The pending row is plan:seu:float_probe.
+   * - R16 A locked row in a file of its own binds nothing
+     - ``signoff lock`` requires only the limits file of the configuration's own name to be included, so a locked copy that was never included passed the lock and a release, and a row without a ``cell`` key was met by a bench of that name on any cell.
+     - high
+     - Every row goes into signoff/kilt.limits.toml, with ``cell`` where one cell's bench must meet it, and stands pending under kilt:spec:ROW until its part exists.
+     - signoff/kilt.limits.toml holds isst_settled_current with ``cell = "ki_isst_1"``. It stood in signoff/pending as kilt:spec:isst_settled_current until ki_isst_1 and its bench existed, and the lock check of ``signoff run`` compares the file with the lock.
+   * - R17 Strike budget below the plan's own count
+     - The Qcrit runs alone came to about 4,000 over three corners, and the upset-charge bisection and the second recovery run added more. The matrix latch alone came near 66 CPU-minutes.
+     - high
+     - The upset charge is searched only for nodes that a 100 fC strike upsets, in 8 steps from Qcrit, and the strike line of the budget is an underestimate until the strike issue measures it.
+     - Not covered yet. The strike and critical-charge issue measures the strike runs into doc/ci_budget.rst.
+   * - R18 Long quiet phases cost as much as switching
+     - ngspice's largest step defaults to the print step, so a 30 ns run of sg13g2_dlhq_1 took 1.27 s at a 10 ps step and 0.18 s with a 200 ps largest step.
+     - medium
+     - Every quiet phase has an explicit largest step, and the edges that ``signoff`` re-simulates must still agree within 5% or 2 ps.
+     - kilt/characterise.py gives every arc run a largest step of a tenth of the faster of the input ramp and the output edge, every constraint run 20 ps and the leakage transients 0.1 ns and 20 ns (with gear integration). The arcs check of ``signoff run`` passes on ki_cel2_1. doc/ci_budget.rst measures what the 20 ps constraint step costs.
+   * - R19 A bench that stops with an error voids its row
+     - ``signoff`` counts a fault as caught only when an item goes from pass to fail. A bench that exits with an error gives no value, and a fault whose build fails counts as not caught.
+     - medium
+     - Benches print counts and exit with an error only when ngspice fails, and the swap fault's build is ``make layout`` alone.
+     - Partly. isst_current exits with an error only when ngspice fails or its output cannot be read, including a state that settles on the other stored value, which tests/test_isst.py covers. The counting benches and the swap fault come with the DICE latch and strike issues.

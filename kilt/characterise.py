@@ -407,9 +407,10 @@ def states(cell):
     return found
 
 
-def leakage_deck(cell, where, entries, transient, nodesets=None, stop=12.0, step=0.1):
+def leakage_deck(cell, where, entries, transient, nodesets=None, stop=12.0, step=0.1, header=None):
     """One copy of the cell for each state, each with its own supply and input sources."""
-    lines = [f"* {cell.name} leakage at {where.name}", spice.header(where).rstrip(), f".include {cell.netlist}"]
+    header = header or spice.header(where)
+    lines = [f"* {cell.name} leakage at {where.name}", header.rstrip(), f".include {cell.netlist}"]
     fast = ramp(FAST_SLEW)
     probes, prints = [], []
     for copy, (when, first, last, bit) in enumerate(entries):

@@ -44,10 +44,13 @@ module Row
   VIA1_ENCLOSURE = 50
   VIA1_SIDE_ENCLOSURE = 10
   METAL1_MIN_SPACE = 180
+  METAL2_SIDE_ENCLOSURE = 5
+  POLY_CONTACT_ENCLOSURE = 70
 
   LAYERS = {
     activ: [1, 0], gatpoly: [5, 0], cont: [6, 0],
     metal1: [8, 0], metal1_pin: [8, 2], metal1_text: [8, 25],
+    via1: [19, 0], metal2: [10, 0],
     psd: [14, 0], nwell: [31, 0], boundary: [189, 4]
   }
 
@@ -117,6 +120,27 @@ module Row
     half_long = VIA1 / 2 + VIA1_ENCLOSURE
     half_short = VIA1 / 2 + VIA1_SIDE_ENCLOSURE
     RBA::Box.new(x - half_long, y - half_short, x + half_long, y + half_short)
+  end
+
+  # a contact centred on (x, y) with its own GatPoly tab (Cnt.d)
+  def self.poly_contact(layout, cell, x, y)
+    half = CONTACT / 2
+    tab = half + POLY_CONTACT_ENCLOSURE
+    box(cell, layer(layout, :gatpoly), x - tab, y - tab, x + tab, y + tab)
+    box(cell, layer(layout, :cont), x - half, y - half, x + half, y + half)
+  end
+
+  # a Via1 centred on (x, y) with a Metal1 and a Metal2 pad, each with its
+  # endcaps along the direction given (:vertical or :horizontal)
+  def self.via1(layout, cell, x, y, metal1, metal2)
+    half = VIA1 / 2
+    box(cell, layer(layout, :via1), x - half, y - half, x + half, y + half)
+    [[:metal1, metal1, VIA1_SIDE_ENCLOSURE], [:metal2, metal2, METAL2_SIDE_ENCLOSURE]].each do |name, direction, side|
+      along = half + VIA1_ENCLOSURE
+      across = half + side
+      across_x, across_y = direction == :vertical ? [across, along] : [along, across]
+      box(cell, layer(layout, name), x - across_x, y - across_y, x + across_x, y + across_y)
+    end
   end
 
   def self.write(layout, cell, folder)

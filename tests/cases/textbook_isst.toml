@@ -1,0 +1,6 @@
+kind = "celement"
+inputs = ["A", "B"]
+output = "Y"
+
+[storage]
+core_b = "!Y"

@@ -31,7 +31,7 @@ Each ngspice process runs one arc, one set of leakage states or one constraint s
 
 ## Routed block
 
-block/ holds a small design that OpenROAD-flow-scripts places and routes on the kit's ihp-sg13g2 platform with our LEF, Liberty (typ, and slow for the slow corner) and GDS from build/. Two ki_cel2_1 filter SETs on the inputs a_in and b_in, each against a delayed copy of its own input (a kit delay cell for a_in, two kit buffers for b_in). Four bits of data, mixed with the filtered inputs by kit logic, are held in a bank of three sg13g2_dlhq_1 per bit with a majority voter, which is how the payload group hardens its latches today. Three more ki_cel2_1 report when the four voted bits agree. The latch enable (gate) is the block's only clock, and no clock reaches a C-element input, because clock tree synthesis would then treat the C-element's output as a clock net.
+block/ holds a small design that OpenROAD-flow-scripts places and routes on the kit's ihp-sg13g2 platform with our LEF, Liberty (typ, and slow for the slow corner) and GDS from build/. Two ki_cel2_1 filter SETs on the inputs a_in and b_in, each against a delayed copy of its own input (a kit delay cell for a_in, two kit buffers for b_in), and ki_isst_1 filters c_in against c_in through a kit delay cell (sg13g2_dlygate4sd3_1). Four bits of data, mixed with the filtered inputs by kit logic, are held in a bank of three sg13g2_dlhq_1 per bit with a majority voter, which is how the payload group hardens its latches today. Three more ki_cel2_1 report when the four voted bits agree. The latch enable (gate) is the block's only clock, and no clock reaches a C-element input, because clock tree synthesis would then treat the C-element's output as a clock net.
 
 | Setting | Value | Reason |
 |---|---|---|
