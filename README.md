@@ -6,11 +6,22 @@ KILT (Keeper-Interlocked Latch Trials) is a library of upset-hardened storage ce
 
 | Cell | Function | Pins | Transistors | Width | State |
 |---|---|---|---|---|---|
-| ki_cel2_1 | Two-input C-element, Y takes the common value when A and B agree and holds otherwise | A B Y | 8 | 3.36 um (7 sites) | drawn, LVS and DRC clean, LEF, Liberty at typ, slow and hot, Verilog with specify |
+| ki_cel2_1 | Two-input C-element, Y takes the common value when A and B agree and holds otherwise | A B Y | 8 | 3.36 um (7 sites) | drawn, LVS and DRC clean, LEF, Liberty at typ, slow and hot, Verilog with specify, in the block |
+| ki_isst_1 | Input-split Schmitt trigger with the function of ki_cel2_1 and hysteresis, used as C-element, SET filter and delay element | A B Y | 12 | 5.28 um (11 sites) | as ki_cel2_1 |
 
-The rest of the set (ki_isst_1, ki_dicelat_1, ki_mtxlat_1, ki_dicelat_2, ki_dnulat_1, ki_dicedff_1 and ki_cel2_2) is not built yet and stands in signoff/pending.
+The rest of the set (ki_dicelat_1, ki_mtxlat_1, ki_dicelat_2, ki_dnulat_1, ki_dicedff_1 and ki_cel2_2) is not built yet and stands in signoff/pending.
 
 ki_cel2_1 holds its state statically. Series input stacks drive the state node (state_b), a weak keeper (W = 0.15 um, L = 0.5 um) holds it while A and B differ, and an output inverter isolates it from the routed load. The spec rows keeper_pull_down and keeper_pull_up of signoff/kilt.toml hold the input stack against the keeper at full strength (bench cells/ki_cel2_1/keeper.sp, with Y forced opposite the new state). The state node must end within 20% of VDD of its new rail at typ, slow and hot, each at -40 C and 125 C and at 1.08 V and 1.32 V. The fast and skewed process corners (ff, fs, sf) are not locked corners, so the keeper is not checked there, and that gap stands in signoff/pending. The row conventions are in doc/row.rst.
+
+ki_isst_1 splits each stack of a Schmitt-trigger inverter between A and B, so its core output (core_b) switches only when both inputs agree, and the feedback devices from core_b to the stack nodes (stack_n, stack_p) give it hysteresis. The textbook core draws tens of microamps in two of its hold states, where the rail-side device and the feedback device of one stack both conduct. Each feedback device of ki_isst_1 therefore reaches its stack node through a series device gated by B, which is off in exactly those states. The nodes between them (feed_n, feed_p) are stack nodes that can sit near VDD - Vt. A keeper and an output inverter as in ki_cel2_1 hold core_b while A and B differ and make Y non-inverting. The bench isst_current (kilt/settled.py) seeds each of the six settled states, checks that it holds and prints the largest supply current at the DC operating point, which the row isst_settled_current bounds at 50 nA. The rows isst_keeper_pull_down and isst_keeper_pull_up hold the core against the keeper as the keeper rows of ki_cel2_1 do.
+
+The bench isst_hysteresis sweeps A and B together up and then down at the DC operating point and prints both switching thresholds (Y crossing VDD/2) and their difference. It bounds nothing. At slow the downward sweep's first point converges only through ngspice's transient fallback, which `signoff` notes. The figures below were printed by `signoff run signoff/kilt.toml` on the extracted netlist at commit 567dbbd.
+
+| Corner | Rising threshold (V) | Falling threshold (V) | Hysteresis (mV) |
+|---|---|---|---|
+| typ | 0.695 | 0.371 | 324.0 |
+| slow | 0.633 | 0.339 | 293.8 |
+| hot | 0.670 | 0.456 | 214.8 |
 
 ## Characterisation
 
