@@ -36,7 +36,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - GATE falls after the last-column output that feeds a1 has switched but before the other three have. These float and share charge with a2 to a4, Q reads correctly, and the stale nodes leak away in about 2 us at hot, after which Q can flip in standby.
      - medium
      - Setup, hold and pulse width pass only when every storage node is within 10% of its new rail 20 ns after GATE falls.
-     - kilt/measure.py (settled) is the pass rule of every setup, hold and pulse-width search in kilt/characterise.py. tests/test_measure.py (test_settled_one_storage_node_left_behind) has Q and three storage nodes at their new values and the fourth not, which must fail. The rule reaches a matrix latch only when the matrix latch issue characterises one.
+     - kilt/measure.py (settled) is the pass rule of every setup, hold and pulse-width search in kilt/characterise.py. tests/test_measure.py (test_settled_one_storage_node_left_behind) has Q and three storage nodes at their new values and the fourth not, which must fail. ki_dicelat_1 is the first cell of ours characterised under the rule, and the arcs check of ``signoff run`` finds it working at each setup, hold and pulse width and disturbed 30% short of them. The rule reaches a matrix latch only when the matrix latch issue characterises one.
    * - R6 Unnamed nets in a fault copy
      - A planted layout fault leaves the inner nets of the copy unnamed after extraction, because only nets labelled in the top cell keep their names. A lookup of a1 to d4 by name would crash, and the fault entry would fail on a correct design.
      - high
@@ -66,7 +66,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - sg13g2_dlhq_1 needs 0.080 ns at a GATE slew of 0.0186 ns and 4.138 ns at 2.507 ns. The cell must work at the Liberty width and fail 30% below it, which one number cannot meet over a factor of 50 in width.
      - medium
      - Minimum pulse width is characterised on the four GATE or CLK slews of the kit's index.
-     - kilt/characterise.py searches the pulse width at each of the kit's four GATE slews (WIDTH_SLEWS) and the Liberty writer gives it on that index. It has run on sg13g2_dlhq_1 only, outside CI. The ki_dicelat_1 issue adds the first latch of ours, whose width the arcs check of ``signoff run`` re-simulates.
+     - kilt/characterise.py searches the pulse width at each of the kit's four GATE slews (WIDTH_SLEWS) and the Liberty writer gives it on that index. The arcs check of ``signoff run`` re-simulates the width of ki_dicelat_1 at typ, slow and hot and finds it working at the Liberty width and disturbed 30% short of it, at the grid point it chooses (0.0186 ns).
    * - R12 No KLayout cross-reference for the adjacency deck
      - ``signoff extract`` runs Magic and netgen and writes no KLayout LVS cross-reference, so the adjacency deck would fail inside the multiple-node bench.
      - medium

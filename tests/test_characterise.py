@@ -21,6 +21,16 @@ def latch(extracted):
 
 
 @pytest.fixture(scope="module")
+def dice(extracted):
+    return characterise.load_cell(ROOT / "cells/ki_dicelat_1/ki_dicelat_1.toml", extracted / "ki_dicelat_1.spice")
+
+
+@pytest.fixture(params=["latch", "dice"])
+def any_latch(request):
+    return request.getfixturevalue(request.param)
+
+
+@pytest.fixture(scope="module")
 def celement(extracted):
     return characterise.load_cell(ROOT / "cells/ki_cel2_1/ki_cel2_1.toml", extracted / "ki_cel2_1.spice")
 
@@ -33,14 +43,14 @@ def kit_cell(name):
     return cell
 
 
-def kit_table(cell, pin, related, timing_type, table):
+def liberty_table(cell, pin, related, timing_type, table):
     for group in cell.get_group("pin", pin).get_groups("timing"):
         if str(group["related_pin"]).strip('"') == related and str(group["timing_type"]) == timing_type:
             return group.get_group(table)
-    pytest.fail(f"kit has no {timing_type} {table} of {pin} from {related}")
+    pytest.fail(f"no {timing_type} {table} of {pin} from {related}")
 
 
-def kit_value(table, first, second=None):
+def liberty_value(table, first, second=None):
     values = np.asarray(table.get_array("values"))
     rows = [float(value) for value in np.asarray(table.get_array("index_1")).ravel()]
     row = rows.index(first)
@@ -132,11 +142,17 @@ def test_state_that_did_not_hold(celement):
 # second sources
 
 def drive_slopes(cell, folder):
-    """ns/pF to reach VDD/2 from either rail, from the output's DC drive current."""
-    nodes = {"up": "vdd vdd", "down": "vss vss"}
+    """ns/pF to reach VDD/2 from either rail, from the output's DC drive current.
+
+    The output is held by a source while the inputs all sit high (output high) or, for a latch, D
+    low with GATE high (output low).
+    """
+    high = {pin: "vdd" for pin in cell.inputs}
+    low = {pin: ("vdd" if pin == cell.enable else "vss") for pin in cell.inputs}
     lines = [spice.header(TYP).rstrip(), f".include {cell.netlist}"]
-    for name, inputs in nodes.items():
-        lines += [f"x{name} y_{name} {inputs} vdd vss {cell.name}", f"v{name} y_{name} 0 0"]
+    for name, levels in (("up", high), ("down", low)):
+        nodes = {**levels, "VDD": "vdd", "VSS": "vss", cell.output: f"out_{name}"}
+        lines += [f"x{name} {' '.join(nodes[port] for port in cell.ports)} {cell.name}", f"v{name} out_{name} 0 0"]
     lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0", ".control", "set wr_singlescale", "set wr_vecnames"]
     lines += ["dc vup 0 1.2 0.01", "wrdata up.txt i(vup)", "dc vdown 0 1.2 0.01", "wrdata down.txt i(vdown)"]
     lines += ["quit", ".endc", ".end"]
@@ -150,13 +166,15 @@ def drive_slopes(cell, folder):
     return slopes
 
 
-def test_delay_against_drive_current(celement, tmp_path):
-    hand = drive_slopes(celement, tmp_path / "drive")
+@pytest.mark.parametrize("name, related", [("celement", "A"), ("dice", "D")])
+def test_delay_against_drive_current(name, related, request, tmp_path):
+    cell = request.getfixturevalue(name)
+    hand = drive_slopes(cell, tmp_path / "drive")
 
     # rise and fall differ by more than the tolerance, so a swap would fail
     assert abs(hand["rise"] / hand["fall"] - 1) > 0.04
     loads = (0.18, 0.3)
-    found = characterise.arc_job(celement, TYP, tmp_path / "arc", "A", slews=(0.0186,), loads=loads)
+    found = characterise.arc_job(cell, TYP, tmp_path / "arc", related, slews=(0.0186,), loads=loads)
     for side in ("rise", "fall"):
         delays = found["tables"][side]["delay"][0]
         slope = (delays[1] - delays[0]) / (loads[1] - loads[0])
@@ -171,46 +189,68 @@ def average_power(cell, wave, copy, last, start, stop):
     return power * 1e12
 
 
-def test_leakage_against_long_transient(latch, tmp_path):
-    entries = characterise.states(latch)
-    found = {entry["when"]: entry["power"] for entry in characterise.leakage_job(latch, TYP, tmp_path / "op")["leakage"]}
+def test_leakage_against_long_transient(any_latch, tmp_path):
+    cell = any_latch
+    entries = characterise.states(cell)
+    found = {entry["when"]: entry["power"] for entry in characterise.leakage_job(cell, TYP, tmp_path / "op")["leakage"]}
     copy = [when for when, *_ in entries].index("!D&!GATE&Q")
     last = entries[copy][2]
 
-    long = characterise.leakage_transient(latch, TYP, entries, tmp_path / "long", 20000.0, 20.0)
-    settled = average_power(latch, long, copy, last, 15000.0, 20000.0)
+    long = characterise.leakage_transient(cell, TYP, entries, tmp_path / "long", 20000.0, 20.0)
+    settled = average_power(cell, long, copy, last, 15000.0, 20000.0)
     assert found["!D&!GATE&Q"] == pytest.approx(settled, rel=0.03)
 
     # stack nodes settle over microseconds, so 20 ns after the last change reads high
-    short = characterise.leakage_transient(latch, TYP, entries, tmp_path / "short", 30.0, 0.05)
-    early = average_power(latch, short, copy, last, 22.0, 27.0)
-    assert early > 2 * found["!D&!GATE&Q"]
+    if cell.name == "sg13g2_dlhq_1":
+        short = characterise.leakage_transient(cell, TYP, entries, tmp_path / "short", 30.0, 0.05)
+        early = average_power(cell, short, copy, last, 22.0, 27.0)
+        assert early > 2 * found["!D&!GATE&Q"]
 
 
-def test_latch_path_against_the_kit(latch, tmp_path):
-    kit = kit_cell("sg13g2_dlhq_1")
-    calls = {"D": lambda: characterise.arc_job(latch, TYP, tmp_path / "D", "D", slews=(0.0966,), loads=(0.0234,))}
-    calls["GATE"] = lambda: characterise.arc_job(latch, TYP, tmp_path / "GATE", "GATE", slews=(0.0966,), loads=(0.0234,))
+def one_point(cell, folder):
+    """D to Q and GATE to Q at 0.0966 ns and 0.0234 pF, setup and hold at 0.0186 ns."""
+    calls = {}
+    for related in (cell.data, cell.enable):
+        calls[related] = lambda related=related: characterise.arc_job(
+            cell, TYP, folder / related, related, slews=(0.0966,), loads=(0.0234,)
+        )
     for kind in ("setup", "hold"):
         for rising in (True, False):
             name = f"{kind}_{'rise' if rising else 'fall'}"
             calls[name] = lambda kind=kind, rising=rising, name=name: characterise.constraint_job(
-                latch, TYP, tmp_path / name, kind, rising, slews=(0.0186,)
+                cell, TYP, folder / name, kind, rising, slews=(0.0186,)
             )
     with ThreadPoolExecutor() as pool:
-        found = dict(zip(calls, pool.map(lambda call: call(), calls.values())))
+        return dict(zip(calls, pool.map(lambda call: call(), calls.values())))
 
+
+def differences(cell, found, reference, agrees):
     misses = []
     for related, timing_type in (("D", "combinational"), ("GATE", "rising_edge")):
         for side, table in (("rise", "cell_rise"), ("fall", "cell_fall")):
             ours = found[related]["tables"][side]["delay"][0][0]
-            theirs = kit_value(kit_table(kit, "Q", related, timing_type, table), 0.0966, 0.0234)
-            if not characterise.agrees_with_kit(ours, theirs):
+            theirs = liberty_value(liberty_table(reference, "Q", related, timing_type, table), 0.0966, 0.0234)
+            if not agrees(ours, theirs, False):
                 misses.append(f"{related} {table}: {ours:.4f} against {theirs:.4f}")
     for kind in ("setup", "hold"):
         for side in ("rise", "fall"):
             ours = found[f"{kind}_{side}"]["table"][0][0]
-            theirs = kit_value(kit_table(kit, "D", "GATE", f"{kind}_falling", f"{side}_constraint"), 0.0186, 0.0186)
-            if not characterise.agrees_with_kit(ours, theirs, constraint=True):
+            theirs = liberty_value(liberty_table(reference, "D", "GATE", f"{kind}_falling", f"{side}_constraint"), 0.0186, 0.0186)
+            if not agrees(ours, theirs, True):
                 misses.append(f"{kind} {side}: {ours:.4f} against {theirs:.4f}")
-    assert not misses
+    return misses
+
+
+def test_latch_path_against_the_kit(latch, tmp_path):
+    found = one_point(latch, tmp_path)
+    assert not differences(latch, found, kit_cell("sg13g2_dlhq_1"), characterise.agrees_with_kit)
+
+
+def test_latch_path_reproduces_the_library(dice, tmp_path):
+    found = one_point(dice, tmp_path)
+    _, reference = verilog.read_cell(ROOT / "lib/kilt_typ_1p20V_25C.lib", "ki_dicelat_1")
+
+    def agrees(ours, theirs, constraint):
+        return abs(ours - theirs) <= max(0.01 * abs(theirs), 0.0005)
+
+    assert not differences(dice, found, reference, agrees)

@@ -8,8 +8,9 @@ KILT (Keeper-Interlocked Latch Trials) is a library of upset-hardened storage ce
 |---|---|---|---|---|---|
 | ki_cel2_1 | Two-input C-element, Y takes the common value when A and B agree and holds otherwise | A B Y | 8 | 3.36 um (7 sites) | drawn, LVS and DRC clean, LEF, Liberty at typ, slow and hot, Verilog with specify, in the block |
 | ki_isst_1 | Input-split Schmitt trigger with the function of ki_cel2_1 and hysteresis, used as C-element, SET filter and delay element | A B Y | 12 | 5.28 um (11 sites) | as ki_cel2_1 |
+| ki_dicelat_1 | DICE latch, transparent while GATE is high, Q not inverted, a drop-in for sg13g2_dlhq_1 | D GATE Q | 26 | 12.48 um (26 sites) | as ki_cel2_1, with latch arcs, setup, hold and pulse width |
 
-The rest of the set (ki_dicelat_1, ki_mtxlat_1, ki_dicelat_2, ki_dnulat_1, ki_dicedff_1 and ki_cel2_2) is not built yet and stands in signoff/pending.
+The rest of the set (ki_mtxlat_1, ki_dicelat_2, ki_dnulat_1, ki_dicedff_1 and ki_cel2_2) is not built yet and stands in signoff/pending.
 
 ki_cel2_1 holds its state statically. Series input stacks drive the state node (state_b), a weak keeper (W = 0.15 um, L = 0.5 um) holds it while A and B differ, and an output inverter isolates it from the routed load. The spec rows keeper_pull_down and keeper_pull_up of signoff/kilt.toml hold the input stack against the keeper at full strength (bench cells/ki_cel2_1/keeper.sp, with Y forced opposite the new state). The state node must end within 20% of VDD of its new rail at typ, slow and hot, each at -40 C and 125 C and at 1.08 V and 1.32 V. The fast and skewed process corners (ff, fs, sf) are not locked corners, so the keeper is not checked there, and that gap stands in signoff/pending. The row conventions are in doc/row.rst.
 
@@ -22,6 +23,23 @@ The bench isst_hysteresis sweeps A and B together up and then down at the DC ope
 | typ | 0.695 | 0.371 | 324.0 |
 | slow | 0.633 | 0.339 | 293.8 |
 | hot | 0.670 | 0.456 | 214.8 |
+
+ki_dicelat_1 stores D on four nodes. x1 and x3 hold D and x2 and x4 its complement, and each node is driven by a PMOS gated from the node before it and an NMOS gated from the node after it, so a single upset node is restored by the two nodes it does not drive. While GATE is high, four transmission gates write the buffered D (d_bb) into x1 and x3 and its complement (d_b) into x2 and x4. GATE is buffered inside the cell (gate_b and gate_bb), so these two nets are the control nodes whose strikes the study reports apart. Q is an inverter on x2. The core devices are 0.30 um wide and the transmission gates and D buffers 0.64 um (NMOS) and 1.12 um (PMOS), because with weaker writers the operating point in transparent mode can keep the old value against the transmission gates. The setup, hold and pulse-width searches pass only when Q and all four storage nodes are within 10% of VDD of their new rails 20 ns after GATE falls. The layout routes x3 and x4 on GatPoly along the top of the cell, and its wire resistance is not extracted (`signoff` extracts capacitance only for these cells).
+
+The fault dice_d_gate_swap of signoff/kilt.toml exchanges D and GATE in the schematic and the layout of a copy, so LVS still matches, and the logic check must then fail. Its build is `make layout` alone, because a characterisation of the swapped latch would fail and count as no catch.
+
+### Beside sg13g2_dlhq_1
+
+Delays are at 0.0966 ns input slew and 0.0234 pF, and setup and hold at 0.0186 ns on D and GATE. The sg13g2_dlhq_1 figures at typ are the kit's own typ Liberty (sg13g2_stdcell_typ_1p20V_25C). The kit has no Liberty at 1.20 V and 125 C, so the hot leakage of sg13g2_dlhq_1 comes from `python -m kilt.characterise sg13g2_dlhq_1 --corner hot --corner typ --descriptions tests/cases --no-area`, run once on its extracted netlist, which gave 334.2 pW mean and 383.0 pW worst at typ against the kit's 368.5 pW and 417.2 pW. The ki_dicelat_1 figures are from lib/ at commit 3c1f0de. Leakage is the power from every source at the DC operating point.
+
+| Figure | ki_dicelat_1 | sg13g2_dlhq_1 |
+|---|---|---|
+| Area (um2) | 47.17 | 30.84 |
+| D to Q, rise and fall (ns) | 0.271, 0.430 | 0.277, 0.246 |
+| Setup, D rising and falling (ns) | 0.086, 0.234 | 0.103, 0.046 |
+| Hold, D rising and falling (ns) | -0.084, -0.232 | -0.095, -0.037 |
+| Leakage at typ, mean and worst state (pW) | 423.3, 557.9 | 368.5, 417.2 |
+| Leakage at hot, mean and worst state (pW) | 18,820, 28,172 | 13,164, 16,063 |
 
 ## Characterisation
 
@@ -36,7 +54,7 @@ kilt/characterise.py simulates the netlist that `signoff extract` writes, with t
 | Setup and hold | bisection of the data edge against GATE falling, 10 steps at the first grid point and 6 steps bracketed from the neighbouring one | 3 by 3 slews (0.0186, 0.51636, 2.5074 ns) |
 | Minimum pulse width | bisection, 10 steps, for both stored values | the kit's 4 GATE slews |
 
-A constraint or pulse-width trial passes only when Q and every storage node are within 10% of VDD of their new rail 20 ns after the GATE edge. A C-element's arcs carry a `when` on the other input, with rise and fall in separate timing groups, because Y rises only with the other input high and falls only with it low. Leakage agrees with a 20 us transient of the same state, and a transient read 20 ns after the change is several times too high (tests/test_characterise.py on sg13g2_dlhq_1). Until a latch of ours exists, the latch path runs in the unit tests on sg13g2_dlhq_1 only, at one grid point, against the kit's typ Liberty.
+A constraint or pulse-width trial passes only when Q and every storage node are within 10% of VDD of their new rail 20 ns after the GATE edge. A C-element's arcs carry a `when` on the other input, with rise and fall in separate timing groups, because Y rises only with the other input high and falls only with it low. Leakage agrees with a 20 us transient of the same state, and a transient read 20 ns after the change is several times too high (tests/test_characterise.py on sg13g2_dlhq_1). The unit tests run the latch path at one grid point on sg13g2_dlhq_1, against the kit's typ Liberty, and on ki_dicelat_1, against its own committed Liberty.
 
 Each ngspice process runs one arc, one set of leakage states or one constraint search of one cell and corner, loops over its points with `alterparam`, `reset` and `tran`, and has its own folder under build/char/runs with a .spiceinit that sets one thread. The processes are spread over `nproc` workers, and the run counts and times are in doc/ci_budget.rst.
 
