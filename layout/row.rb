@@ -75,6 +75,16 @@ module Row
     cell.shapes(layer).insert(RBA::Box.new(left, bottom, right, top))
   end
 
+  # a new sg13g2 layout whose one top cell is framed for the row
+  def self.start(name, width_um)
+    layout = RBA::Layout.new
+    layout.dbu = DBU
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(name)
+    frame(layout, top, width_um)
+    [layout, top]
+  end
+
   # boundary, wells, implants, ties and rails of a cell width_um wide
   def self.frame(layout, cell, width_um)
     sites = sites_of(width_um)

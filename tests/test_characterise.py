@@ -1,4 +1,3 @@
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,7 +11,6 @@ from kilt.spice import SpiceError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 TYP = spice.corner("typ")
-KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
 @pytest.fixture(scope="module")
@@ -35,11 +33,8 @@ def celement(extracted):
     return characterise.load_cell(ROOT / "cells/ki_cel2_1/ki_cel2_1.toml", extracted / "ki_cel2_1.spice")
 
 
-def kit_cell(name):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    _, cell = verilog.read_cell(Path(root) / KIT_LIBERTY, name)
+def kit_cell(kit_liberty, name):
+    _, cell = verilog.read_cell(kit_liberty, name)
     return cell
 
 
@@ -241,9 +236,9 @@ def differences(cell, found, reference, agrees):
     return misses
 
 
-def test_latch_path_against_the_kit(latch, tmp_path):
+def test_latch_path_against_the_kit(latch, kit_liberty, tmp_path):
     found = one_point(latch, tmp_path)
-    assert not differences(latch, found, kit_cell("sg13g2_dlhq_1"), characterise.agrees_with_kit)
+    assert not differences(latch, found, kit_cell(kit_liberty, "sg13g2_dlhq_1"), characterise.agrees_with_kit)
 
 
 def test_latch_path_reproduces_the_library(dice, tmp_path):

@@ -1,7 +1,6 @@
 import functools
 import json
 import operator
-import os
 import re
 from pathlib import Path
 
@@ -15,7 +14,6 @@ CASES = Path(__file__).parent / "cases"
 CELEMENT = CASES / "record_celement.json"
 LATCH = CASES / "record_latch.json"
 SLOW = {"name": "slow", "process": "ss", "vdd": 1.08, "temp": 125}
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 DELETE = object()
 
 
@@ -117,10 +115,9 @@ def test_header(library):
     assert library["default_operating_conditions"] == "kilt_typ_1p20V_25C"
 
 
-@pytest.mark.skipif(not KIT.is_file(), reason="no IHP SG13G2 kit")
-def test_header_copies_kit():
+def test_header_copies_kit(kit_liberty):
     ours = liberty.write_library([CELEMENT], "typ")
-    kit = KIT.read_text()[:4000]
+    kit = kit_liberty.read_text()[:4000]
     names = re.findall(r"^  (\w+_unit|\w+_pct_\w+|slew_derate_from_library|nom_\w+|default_max_\w+|default_input_pin_cap) : ([^;]+);", kit, re.M)
     assert len(names) >= 20
     for name, value in names:

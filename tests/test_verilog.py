@@ -1,4 +1,3 @@
-import os
 import subprocess
 from pathlib import Path
 
@@ -7,7 +6,6 @@ import pytest
 from kilt import verilog
 
 CASES = Path(__file__).parent / "cases"
-KIT_LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 
 def case(cell):
@@ -81,8 +79,8 @@ def test_constraint_comments():
     assert "$width(posedge GATE, 0.135);  // rise_constraint of min_pulse_width on GATE, first entry, slew 0.02 ns" in text
 
 
-def test_kit_latch():
-    text = verilog.generate("sg13g2_dlhq_1", CASES / "sg13g2_dlhq_1.v", KIT_LIBERTY)
+def test_kit_latch(kit_liberty):
+    text = verilog.generate("sg13g2_dlhq_1", CASES / "sg13g2_dlhq_1.v", kit_liberty)
     assert "    (D => Q) = (0.277, 0.246);" in text
     assert "$setuphold(negedge GATE, posedge D, " in text and "$width(posedge GATE, " in text
 

@@ -11,11 +11,7 @@ LEFT = 215
 NMOS_WIDTH = 640
 PMOS_WIDTH = 1120
 
-layout = RBA::Layout.new
-layout.dbu = Row::DBU
-layout.technology_name = "sg13g2"
-top = layout.create_cell(NAME)
-Row.frame(layout, top, WIDTH)
+layout, top = Row.start(NAME, WIDTH)
 
 l = ->(name) { Row.layer(layout, name) }
 box = ->(name, *corners) { Row.box(top, l[name], *corners) }

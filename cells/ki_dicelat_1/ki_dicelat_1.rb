@@ -11,11 +11,7 @@ WIDE_N = 640
 WIDE_P = 1120
 NARROW = 300
 
-layout = RBA::Layout.new
-layout.dbu = Row::DBU
-layout.technology_name = "sg13g2"
-top = layout.create_cell(NAME)
-Row.frame(layout, top, WIDTH)
+layout, top = Row.start(NAME, WIDTH)
 
 l = ->(name) { Row.layer(layout, name) }
 box = ->(name, *corners) { Row.box(top, l[name], *corners) }
@@ -92,29 +88,22 @@ end
   box.call(:gatpoly, range[0], nmos_bottom + 75, range[1], pmos_bottom + 75)
 end
 
-# D pair
-rails.call(d_rail, wide_p_top)
-vertical.call(d_b_end)
-vertical.call(d_bb_end)
-contact.call(470, 1680)
-box.call(:gatpoly, 540, 1620, gate_d[1], 1750)
-Row.pin(layout, top, "D", RBA::Box.new(375, 1465, 585, 1895))
-d_b_x = gate_d[1] + 330
-contact.call(d_b_x, 1430)
-box.call(:metal1, strip[d_b_end][0], 1300, d_b_x + 80, 1460)
-box.call(:metal1, d_b_x - 80, 1300, d_b_x + 80, 1560)
-
-# GATE pair
-rails.call(gate_rail, wide_p_top)
-vertical.call(gate_b_end)
-vertical.call(gate_bb_end)
-contact.call(2395, 1680)
-box.call(:gatpoly, 2465, 1620, gate_gate[1], 1750)
-Row.pin(layout, top, "GATE", RBA::Box.new(2295, 1465, 2505, 1895))
-gate_b_x = gate_gate[1] + 330
-contact.call(gate_b_x, 1430)
-box.call(:metal1, strip[gate_b_end][0], 1300, gate_b_x + 80, 1460)
-box.call(:metal1, gate_b_x - 80, 1300, gate_b_x + 80, 1560)
+# input pairs: the pin drives the first inverter, whose output crosses the
+# gap to the second inverter's gate
+pair = lambda do |name, rail, first_end, second_end, gate, pad_left, contact_x|
+  rails.call(rail, wide_p_top)
+  vertical.call(first_end)
+  vertical.call(second_end)
+  contact.call(contact_x, 1680)
+  box.call(:gatpoly, contact_x + 70, 1620, gate[1], 1750)
+  Row.pin(layout, top, name, RBA::Box.new(pad_left, 1465, pad_left + 210, 1895))
+  x = gate[1] + 330
+  contact.call(x, 1430)
+  box.call(:metal1, strip[first_end][0], 1300, x + 80, 1460)
+  box.call(:metal1, x - 80, 1300, x + 80, 1560)
+end
+pair.call("D", d_rail, d_b_end, d_bb_end, gate_d, 375, 470)
+pair.call("GATE", gate_rail, gate_b_end, gate_bb_end, gate_gate, 2295, 2395)
 
 # gate_bb and gate_b reach the transmission gates as poly lines in the gap,
 # gate_bb through a contact under its strip, gate_b as I1's own gate

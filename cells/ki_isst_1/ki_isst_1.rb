@@ -18,11 +18,7 @@ NARROW = 300
 # widened by 340 nm, which also keeps the two contact columns 180 nm apart.
 WIDENED = 340
 
-layout = RBA::Layout.new
-layout.dbu = Row::DBU
-layout.technology_name = "sg13g2"
-top = layout.create_cell(NAME)
-Row.frame(layout, top, WIDTH)
+layout, top = Row.start(NAME, WIDTH)
 
 l = ->(name) { Row.layer(layout, name) }
 box = ->(name, *corners) { Row.box(top, l[name], *corners) }
