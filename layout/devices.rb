@@ -62,6 +62,19 @@ module Devices
     end
   end
 
+  # PCell variants become static cells named after the top cell, so that a
+  # block holding several KILT cells cannot mix up two cells' nmos or pmos$1
+  def self.name_variants(layout, top, placed)
+    counts = Hash.new(0)
+    placed.map(&:device).uniq(&:cell_index).each do |device|
+      static = layout.convert_cell_to_static(device.cell_index)
+      top.each_inst { |inst| inst.cell_index = static if inst.cell_index == device.cell_index }
+      layout.delete_cell(device.cell_index)
+      counts[device.kind] += 1
+      layout.rename_cell(static, "#{top.name}_#{device.kind}_#{counts[device.kind]}")
+    end
+  end
+
   def self.centre(range)
     (range[0] + range[1]) / 2
   end

@@ -91,4 +91,6 @@ box.call(:cont, keeper_x - contact / 2, high - contact / 2, keeper_x + contact /
 box.call(:metal1, keeper_x - contact / 2 - 50, high - 80, bar_right, high + 80)
 Row.pin(layout, top, "Y", Row.via_window(6, 6))
 
+Devices.name_variants(layout, top, bottom + upper)
+
 Row.write(layout, top, $out || "build/gds")

@@ -204,16 +204,6 @@ over.call(:metal1, out_rail, wide_p_top, rail_top)
 vertical.call(out_n[0].right)
 Row.pin(layout, top, "Q", RBA::Box.new(out_left + 360, 1535, strip[out_n[0].right][1], 1825))
 
-# PCell variants get names of their own, so that a block holding several
-# KILT cells cannot mix up two cells' nmos or pmos$1
-devices = (bottom + upper).map(&:device).uniq(&:cell_index)
-counts = Hash.new(0)
-devices.each do |device|
-  static = layout.convert_cell_to_static(device.cell_index)
-  top.each_inst { |inst| inst.cell_index = static if inst.cell_index == device.cell_index }
-  layout.delete_cell(device.cell_index)
-  counts[device.kind] += 1
-  layout.rename_cell(static, "#{NAME}_#{device.kind}_#{counts[device.kind]}")
-end
+Devices.name_variants(layout, top, bottom + upper)
 
 Row.write(layout, top, $out || "build/gds")
