@@ -57,7 +57,7 @@ Because every cell draws the same NWell and pSD edges past its sides, abutted ce
 Devices
 -------
 
-Transistors are the kit's SG13_dev PCells (sg13_lv_nmos and sg13_lv_pmos), placed from Ruby by layout/devices.rb. Neighbouring devices share a source or drain region, so the gate pitch of a strip is 0.51 um at L = 0.13 um. NMOS diffusion starts at y = 0.48, which keeps the gates 0.30 um from the substrate tie's pSD (pSD.j). PMOS diffusion starts at y = 2.06 and ends at or below 3.30, because the PCell draws its own pSD 0.30 um and NWell 0.31 um around the diffusion, and these must stay inside the row's edges. Devices of different width in one strip are aligned on their lower edge. The PCell then puts the first contact of a device 0.15 to 0.30 um wide and of one 0.64 um or wider at the same height, so devices that share a region take their widths from those two ranges. A device of 0.30 um or less at L = 0.13 um must not share a region with a wider one, because its gate then lies 0.04 um from the wider device's diffusion edge and the kit's deck asks 0.07 um (Gat.d). ki_isst_1 widens such a region by 0.34 um instead. The 0.15 um keeper devices of ki_cel2_1 (L = 0.5 um) share regions with 0.64 um and 1.12 um devices and pass the deck.
+Transistors are the kit's SG13_dev PCells (sg13_lv_nmos and sg13_lv_pmos), placed from Ruby by layout/devices.rb. Neighbouring devices share a source or drain region, so the gate pitch of a strip is 0.51 um at L = 0.13 um. NMOS diffusion starts at y = 0.48, which keeps the gates 0.30 um from the substrate tie's pSD (pSD.j). PMOS diffusion starts at y = 2.06 and ends at or below 3.30, because the PCell draws its own pSD 0.30 um and NWell 0.31 um around the diffusion, and these must stay inside the row's edges. Devices of different width in one strip are aligned on their lower edge. The PCell then puts the first contact of a device 0.15 to 0.30 um wide and of one 0.64 um or wider at the same height, so devices that share a region take their widths from those two ranges. A device of 0.30 um or less at L = 0.13 um must not share a region with a wider one, because its gate then lies 0.04 um from the wider device's diffusion edge and the kit's deck asks 0.07 um (Gat.d). ki_isst_1 widens such a region by 0.34 um instead. The 0.15 um keeper devices of ki_cel2_1 (L = 0.5 um) share regions with 0.64 um and 1.12 um devices and pass the deck. Every macro ends with ``Devices.name_variants``, which turns the PCell variants into static cells named after the cell (ki_isst_1_nmos_1 and so on), because the GDS of a routed block merges all our cells and two cells' variants named nmos or pmos$1 would be taken for one. ``make block`` runs kilt/subcells.py first, which refuses GDS files that share a subcell name.
 
 Apart from the rails and ties, which run to the cell sides, Activ keeps at least 0.11 um, and GatPoly and Metal1 at least 0.09 um, from the outline. These are half of Act.b (0.21 um), Gat.b (0.18 um) and M1.b (0.18 um), rounded up, so two KILT cells abut cleanly. The abutment check of ``signoff`` also places each cell beside three kit cells in every flip.
 
