@@ -6,12 +6,12 @@ import os
 import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from kilt import measure, spice
+from kilt.cell import CellError, load_cell, stored_levels
 from kilt.measure import MeasureError
 from kilt.spice import SpiceError
 
@@ -32,29 +32,9 @@ FIRST_BRACKET = (-1.0, 1.0)
 BRACKET_TRIES = 4
 WIDTH_BRACKET = (0.01, 2.0)
 
-KINDS = ("celement", "latch")
-
 
 class CharacteriseError(Exception):
     pass
-
-
-@dataclass
-class Cell:
-    name: str
-    kind: str
-    inputs: list
-    output: str
-    storage: dict
-    netlist: Path
-    ports: list
-    data: str = ""
-    enable: str = ""
-    area: float = 0.0
-    nets: list = field(default_factory=list)
-
-    def node(self, port, copy=""):
-        return f"{port.lower()}{copy}"
 
 
 def ramp(slew):
@@ -70,87 +50,6 @@ def settle_time(load, where):
     """Time allowed for the output to finish an edge into `load` pF."""
     scale = 1.0 if where.process == "tt" and where.vdd >= 1.2 else 1.6
     return scale * (0.6 + 16.0 * load)
-
-
-def read_area(lef):
-    if lef is None:
-        return 0.0
-    path = Path(lef)
-    if not path.is_file():
-        raise CharacteriseError(f"no LEF {lef}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M)
-    if not size:
-        raise CharacteriseError(f"{lef}: no SIZE")
-    return round(float(size[1]) * float(size[2]), 6)
-
-
-def internal_nets(netlist, name):
-    text = Path(netlist).read_text()
-    body = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not body:
-        raise CharacteriseError(f"{netlist}: no subcircuit {name}")
-    ports = set(body[1].split())
-    nets = set()
-    for line in body[2].splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        count = {"x": 4, "m": 4, "c": 2, "r": 2}.get(words[0][0].lower())
-        if count:
-            nets.update(words[1 : 1 + count])
-    return sorted(nets - ports)
-
-
-def load_cell(description, netlist, lef=None):
-    path = Path(description)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharacteriseError(f"{description}: unreadable cell description ({error})") from error
-    name = table.get("cell") or path.stem
-    kind = table.get("kind")
-    if kind not in KINDS:
-        raise CharacteriseError(f"{description}: kind must be one of {', '.join(KINDS)}, not {kind!r}")
-    try:
-        cell = Cell(
-            name=name,
-            kind=kind,
-            inputs=list(table["inputs"]),
-            output=table["output"],
-            storage=dict(table.get("storage", {})),
-            netlist=Path(netlist).resolve(),
-            ports=spice.ports(netlist, name),
-            data=table.get("data", ""),
-            enable=table.get("enable", ""),
-            area=read_area(lef),
-        )
-    except KeyError as error:
-        raise CharacteriseError(f"{description}: no {error.args[0]}") from error
-    except SpiceError as error:
-        raise CharacteriseError(str(error)) from error
-    if kind == "celement" and len(cell.inputs) != 2:
-        raise CharacteriseError(f"{description}: a C-element has two inputs")
-    if kind == "latch" and {cell.data, cell.enable} != set(cell.inputs):
-        raise CharacteriseError(f"{description}: a latch needs data and enable among its inputs")
-    for node, polarity in cell.storage.items():
-        if polarity.lstrip("!") != cell.output:
-            raise CharacteriseError(f"{description}: storage node {node} must follow {cell.output} or !{cell.output}")
-    missing = [port for port in cell.inputs + [cell.output, "VDD", "VSS"] if port not in cell.ports]
-    if missing:
-        raise CharacteriseError(f"{netlist}: {name} has no port {', '.join(missing)}")
-    cell.nets = internal_nets(netlist, name)
-    for node in cell.storage:
-        if node not in cell.nets:
-            raise CharacteriseError(f"{netlist}: {name} has no net {node}")
-    return cell
-
-
-def stored_levels(cell, bit):
-    """{net: 0 or 1} for the output and every storage node when the cell stores bit."""
-    levels = {cell.output: bit}
-    for node, polarity in cell.storage.items():
-        levels[node] = bit if not polarity.startswith("!") else 1 - bit
-    return levels
 
 
 # waveforms
@@ -760,7 +659,7 @@ def main(argv=None):
             lef = None if arguments.no_area else Path(arguments.lef) / f"{name}.lef"
             cells.append(load_cell(description, Path(arguments.extracted) / f"{name}.spice", lef))
         records, usage = characterise(cells, where, arguments.runs)
-    except (CharacteriseError, SpiceError) as error:
+    except (CellError, CharacteriseError, SpiceError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     for (cell, corner), found in sorted(records.items()):

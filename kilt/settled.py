@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from kilt import characterise, measure, spice
+from kilt.cell import CellError, load_cell, stored_levels
 from kilt.characterise import CharacteriseError
 from kilt.spice import Corner, SpiceError
 
@@ -18,7 +19,7 @@ def seeds(cell, entries, vdd):
     """Node voltages that seed each copy's operating point in its own state."""
     found = {}
     for copy, (_, _, _, bit) in enumerate(entries):
-        for net, level in characterise.stored_levels(cell, bit).items():
+        for net, level in stored_levels(cell, bit).items():
             node = cell.node(net, f"_{copy}") if net == cell.output else f"x{copy}.{net}"
             found[node] = level * vdd
     return found
@@ -41,7 +42,7 @@ def currents(cell, entries, text, vdd):
             supply = values[f"s{copy}_current_vvdd_{copy}"]
         except KeyError as error:
             raise CharacteriseError(f"state {when}: ngspice printed no {error.args[0]}") from error
-        wrong = measure.settled(levels, characterise.stored_levels(cell, bit), vdd)
+        wrong = measure.settled(levels, stored_levels(cell, bit), vdd)
         if wrong:
             raise StateLost(f"state {when}: {', '.join(wrong)} settled on the other stored value")
         found[when] = -supply * 1e9
@@ -74,13 +75,13 @@ def main(argv=None):
     try:
         where = corner_from_environment()
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cell = characterise.load_cell(
+        cell = load_cell(
             Path(arguments.descriptions) / arguments.cell / f"{arguments.cell}.toml", os.environ["SIGNOFF_NETLIST"]
         )
         entries = characterise.states(cell)
         printed = spice.run(deck(cell, where, entries, header), os.environ.get("SIGNOFF_DIR", "."))
         found = currents(cell, entries, printed, where.vdd)
-    except (CharacteriseError, SpiceError, KeyError, OSError) as error:
+    except (CellError, CharacteriseError, SpiceError, KeyError, OSError) as error:
         print(f"settled: {error}", file=sys.stderr)
         return 1
     for when, current in found.items():

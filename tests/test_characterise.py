@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from kilt import characterise, measure, spice, verilog
+from kilt.cell import CellError, load_cell
 from kilt.characterise import CharacteriseError
 from kilt.spice import SpiceError
 
@@ -15,12 +16,12 @@ TYP = spice.corner("typ")
 
 @pytest.fixture(scope="module")
 def latch(extracted):
-    return characterise.load_cell(CASES / "sg13g2_dlhq_1.toml", extracted / "sg13g2_dlhq_1.spice")
+    return load_cell(CASES / "sg13g2_dlhq_1.toml", extracted / "sg13g2_dlhq_1.spice")
 
 
 @pytest.fixture(scope="module")
 def dice(extracted):
-    return characterise.load_cell(ROOT / "cells/ki_dicelat_1/ki_dicelat_1.toml", extracted / "ki_dicelat_1.spice")
+    return load_cell(ROOT / "cells/ki_dicelat_1/ki_dicelat_1.toml", extracted / "ki_dicelat_1.spice")
 
 
 @pytest.fixture(params=["latch", "dice"])
@@ -30,7 +31,7 @@ def any_latch(request):
 
 @pytest.fixture(scope="module")
 def celement(extracted):
-    return characterise.load_cell(ROOT / "cells/ki_cel2_1/ki_cel2_1.toml", extracted / "ki_cel2_1.spice")
+    return load_cell(ROOT / "cells/ki_cel2_1/ki_cel2_1.toml", extracted / "ki_cel2_1.spice")
 
 
 def kit_cell(kit_liberty, name):
@@ -92,26 +93,26 @@ def test_printed_values():
 
 def test_cell_descriptions(tmp_path, extracted):
     netlist = extracted / "ki_cel2_1.spice"
-    with pytest.raises(CharacteriseError, match="unreadable"):
-        characterise.load_cell(tmp_path / "absent.toml", netlist)
+    with pytest.raises(CellError, match="unreadable"):
+        load_cell(tmp_path / "absent.toml", netlist)
     description = tmp_path / "ki_cel2_1.toml"
     description.write_text('kind = "flipflop"\ninputs = ["A", "B"]\noutput = "Y"\n')
-    with pytest.raises(CharacteriseError, match="kind"):
-        characterise.load_cell(description, netlist)
+    with pytest.raises(CellError, match="kind"):
+        load_cell(description, netlist)
     description.write_text('kind = "celement"\ninputs = ["A", "B"]\noutput = "Y"\n[storage]\nnosuch = "!Y"\n')
-    with pytest.raises(CharacteriseError, match="no net nosuch"):
-        characterise.load_cell(description, netlist)
+    with pytest.raises(CellError, match="no net nosuch"):
+        load_cell(description, netlist)
     description.write_text('kind = "celement"\ninputs = ["A", "B"]\noutput = "Y"\n[storage]\nstate_b = "!A"\n')
-    with pytest.raises(CharacteriseError, match="must follow Y"):
-        characterise.load_cell(description, netlist)
-    with pytest.raises(CharacteriseError, match="no netlist"):
-        characterise.load_cell(ROOT / "cells/ki_cel2_1/ki_cel2_1.toml", tmp_path / "absent.spice")
+    with pytest.raises(CellError, match="must follow Y"):
+        load_cell(description, netlist)
+    with pytest.raises(CellError, match="no netlist"):
+        load_cell(ROOT / "cells/ki_cel2_1/ki_cel2_1.toml", tmp_path / "absent.spice")
 
 
 # failed measurements
 
 def test_stuck_output_names_the_point(tmp_path):
-    cell = characterise.load_cell(CASES / "stuck_celement.toml", CASES / "stuck_celement.spice")
+    cell = load_cell(CASES / "stuck_celement.toml", CASES / "stuck_celement.spice")
     with pytest.raises(CharacteriseError, match=r"stuck_celement at typ, A slew 0.0966 load 0.0234: output rise"):
         characterise.arc_job(cell, TYP, tmp_path, "A", slews=(0.0966,), loads=(0.0234,))
 

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from kilt import characterise, measure, settled, spice
+from kilt.cell import load_cell
 from kilt.characterise import CharacteriseError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,7 +14,7 @@ BOUND_NA = 50
 
 
 def bench(description, netlist, folder):
-    cell = characterise.load_cell(description, netlist)
+    cell = load_cell(description, netlist)
     entries = characterise.states(cell)
     printed = spice.run(settled.deck(cell, TYP, entries, spice.header(TYP)), folder)
     return cell, entries, printed
