@@ -12,7 +12,8 @@ KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CONFIG := signoff/kilt.toml
-CELLS := $(notdir $(wildcard cells/*))
+# a cell is drawn once its folder holds a layout macro
+CELLS := $(patsubst cells/%/,%,$(sort $(dir $(wildcard cells/*/*.rb))))
 REFERENCE := sg13g2_dlhq_1
 LAYOUT_LIBRARY := layout/row.rb layout/devices.rb
 
