@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the findings of the design review of the KILT architecture (R1 to R15), which was made against the requirements alone, and each finding was fixed in the architecture. Cases S1 and S2 were raised later from a reading of the architecture, and their rules will be followed by the parts of the work that build the affected benches. Findings R16 to R19 come from the review of the architecture's later changes.
+The table keeps the findings of the design review of the KILT architecture (R1 to R15), which was made against the requirements alone, and each finding was fixed in the architecture. Cases S1 and S2 were raised later from a reading of the architecture, and their rules will be followed by the parts of the work that build the affected benches. Findings R16 to R19 come from the review of the architecture's later changes, and R20 to R23 from the review of the matrix latch and the switch-level analysis.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - In hold, about 10 fC on the NMOS drain of gate_b pulls it below VDD/2 and 20 to 30 fC keeps it there for about 100 ps. Every input gate then conducts, D overwrites the storage nodes and Q flips in both hardened latches.
      - high
      - Control nodes (outputs of internal GATE, CLK and RESET_B buffers) are struck in hold with D opposite the stored value. They are reported in a column of their own.
-     - Not covered yet. The strike and critical-charge issue strikes the control nodes of ki_dicelat_1 and sg13g2_dlhq_1, and the comparison tables issue adds the column.
+     - Partly. The switch-level benches upset every control node in hold with D opposite the stored value and print control_unrecovered, which ki_mtxlat_1 keeps at 0 with two GATE chains (row matrix_control_recovery) and ki_dicelat_1 does not. The strike and critical-charge issue strikes the control nodes in ngspice, and the comparison tables issue adds the column.
    * - R5 Late data edge in the matrix latch
      - GATE falls after the last-column output that feeds a1 has switched but before the other three have. These float and share charge with a2 to a4, Q reads correctly, and the stale nodes leak away in about 2 us at hot, after which Q can flip in standby.
      - medium
@@ -41,12 +41,12 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - A planted layout fault leaves the inner nets of the copy unnamed after extraction, because only nets labelled in the top cell keep their names. A lookup of a1 to d4 by name would crash, and the fault entry would fail on a correct design.
      - high
      - Storage nodes are found from the structure of the netlist as gate outputs on a feedback loop of the hold state. Names only label the report.
-     - Not covered yet. The matrix latch issue covers it with the dropped-interlock fault, which runs the switch-level tool on the extracted netlist of the patched copy.
+     - Partly. kilt/switchlevel.py finds storage nodes as gate outputs on a feedback loop of the hold state and control nodes as nets set by GATE alone, and uses names only in its report. tests/test_switchlevel.py (test_renumbered_nets_give_the_same_figures) renumbers every inner net of the matrix schematic and of the extracted ki_dicelat_1 and gets the same figures. The dropped-interlock fault runs on the schematic until ki_mtxlat_1 is drawn, and then on the extracted netlist of the patched copy.
    * - R7 Adjacent triples miss a dropped interlock
      - Moving one C-element input onto the node of its other input breaks only 8 to 30 of the 560 triples in the switch-level model, and the adjacent subset can contain none of them.
      - not graded
      - TNU recovery is judged by the switch-level check over all triples. The SPICE share of adjacent triples is reported and bounded on its own row.
-     - Not covered yet. The matrix latch issue covers it with the dropped-interlock fault, which must fail the TNU-recovery row, and with one triple simulated in ngspice as the second source.
+     - The fault matrix_dropped_interlock of signoff/kilt.toml gives b1 the input a3 twice and must fail matrix_tnu_recovery on the schematic. tests/test_matrix.py (test_every_drop_breaks_triples) runs every one of the 32 single-interlock drops through the switch-level analysis, finds 12 to 57 of the 1,140 triples broken by each, and compares each set with a C-element model of the wiring. tests/test_matrix_spice.py strikes one triple of the schematic with 100 fC in ngspice, which recovers as the switch-level analysis says.
    * - R8 Characterisation run budget
      - The grids need about 3,600 runs a corner for the eight cells and 10,700 over three corners. At 1.1 s a run this takes about 25 minutes, and CI would end near 70 minutes against the 60-minute limit.
      - high
@@ -117,3 +117,23 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - medium
      - Benches print counts and exit with an error only when ngspice fails, and the swap fault's build is ``make layout`` alone.
      - Partly. isst_current exits with an error only when ngspice fails or its output cannot be read, including a state that settles on the other stored value, which tests/test_isst.py covers. The counting benches and the swap fault come with the DICE latch and strike issues.
+   * - R20 Switch-level rule that could not restore a Schmitt trigger
+     - With b4 of the matrix holding 1 and upset to 0, the rail-side PMOS pair and the feedback PMOS all conduct. A rule of "both rails means unknown" left b4 unknown for good, so a wiring that recovers in a C-element model showed 848 unrecovered upsets and transparent writes that never completed.
+     - high
+     - Paths have two strengths (a PMOS to VSS, an NMOS to VDD and a keeper are weak). A node is unknown only at equal strength, settled states are seeded from logic values, and an equal-strength fight is counted as undecided and unrecovered.
+     - kilt/switchlevel.py. tests/test_switchlevel.py (test_schmitt_trigger_output_restored) upsets the output of the matrix's ISST core in every settled state and finds it restored, and test_dice_single_upsets_undecided finds every single upset of ki_dicelat_1 undecided. The bench switch_ki_mtxlat_1 finds 0 unrecovered upsets on the schematic.
+   * - R21 CI bound not derived from the requirement
+     - The plan bounded ngspice time at 150 CPU-minutes, which is 75 minutes of ngspice alone on 2 cores, and its own lines for characterisation and strikes were above that.
+     - high
+     - 100 CPU-minutes of ngspice for the whole run, split into allowances that add up to it. The cost per run shrinks, never the checks.
+     - Not covered yet. The latch-search issue measures the characterisation time against the allowance in doc/ci_budget.rst.
+   * - R22 One strike on both GATE chains
+     - Two chain inverters drawn side by side put the NMOS drains of gate_b1 and gate_b2 about 0.8 um apart, and a pair strike on them writes D into a1 to a4.
+     - high
+     - Control nodes go into the adjacency deck, the pair strikes and the switch-level pair upsets, and the two chains are drawn more than the adjacency radius apart.
+     - Partly. The switch-level bench upsets every pair of control nodes and every control node with a storage node. tests/test_switchlevel.py (test_matrix_both_chains_struck_together) finds each chain recovered alone and gate_b1 with gate_b2 unrecovered. The distance between the chains comes with the layout of ki_mtxlat_1.
+   * - R23 Static current of the six-transistor ISST in reachable hold states
+     - A late GATE edge leaves hold states in which the ISST inputs disagree, and the textbook core then draws 49 to 85 uA until floating nodes leak away.
+     - low
+     - The matrix uses the cut-off core of ki_isst_1, and the static-path check covers the hold states reachable from a mixed first column.
+     - The bench settles every part of every hold state from every level of its storage nodes, which includes every state a mixed first column reaches. tests/test_switchlevel.py (test_matrix_hold_states_with_textbook_isst) finds static paths through the ISST of a copy of the matrix schematic with the textbook core, and none with the committed core.

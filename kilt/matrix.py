@@ -6,6 +6,8 @@ import random
 import sys
 from pathlib import Path
 
+from kilt import switchlevel
+
 COLUMNS = "bcde"
 ROWS = 4
 ISST = ("b", 3)
@@ -154,12 +156,58 @@ def read_wiring(text):
     return wiring
 
 
+def drops(text):
+    """(device, dropped input, kept input, schematic) for each C-element input moved onto the other one."""
+    wiring = read_wiring(text)
+    lines = text.splitlines()
+    found = []
+    for column in COLUMNS:
+        for row, pair in enumerate(wiring[column]):
+            names = [node(previous(column), index) for index in pair]
+            old = next(line for line in lines if line.startswith(f"x{node(column, row)} "))
+            for dropped, kept in ((names[0], names[1]), (names[1], names[0])):
+                new = old.replace(f" {names[0]} {names[1]} ", f" {kept} {kept} ")
+                found.append((node(column, row), dropped, kept, text.replace(old + "\n", new + "\n")))
+    return found
+
+
+def broken_triples(netlist, description):
+    """Triples of storage nodes whose upset the switch-level analysis finds unrecovered in either stored value."""
+    analysis = switchlevel.analyse(netlist, description, "ki_mtxlat_1")
+    triples = list(itertools.combinations(analysis.storage, 3))
+    results = analysis.upsets(triples)
+    return sorted({analysis.label(nets) for (nets, _), found in results.items() if found != "recovered"})
+
+
+def drop_table(schematic, description, folder):
+    """[(device, dropped input, kept input, broken triples)] of every single-interlock drop."""
+    rows = []
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for device, dropped, kept, text in drops(Path(schematic).read_text()):
+        path = folder / f"drop_{device}_{dropped}.spice"
+        path.write_text(text)
+        rows.append((device, dropped, kept, len(broken_triples(path, description))))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kilt.matrix")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--limit", type=int, default=100000, help="most wirings drawn")
     parser.add_argument("--write", help="schematic whose matrix block is rewritten")
+    parser.add_argument("--drops", help="schematic whose single-interlock drops are analysed instead of a search")
     arguments = parser.parse_args(argv)
+    if arguments.drops:
+        try:
+            description = Path(arguments.drops).with_suffix(".toml")
+            rows = drop_table(arguments.drops, description, "build/matrix_drops")
+        except (MatrixError, switchlevel.SwitchError, OSError) as error:
+            print(f"matrix: {error}", file=sys.stderr)
+            return 1
+        for device, dropped, kept, count in rows:
+            print(f"{device}: {dropped} moved onto {kept}, {count} triples broken")
+        return 0
     try:
         wiring, count = search(arguments.seed, arguments.limit)
         if arguments.write:

@@ -406,6 +406,15 @@ class Network:
                     queued.add(other)
         return values
 
+    def touched(self, nets):
+        """Components that hold any of the nets or are gated by them."""
+        found = set()
+        for net in nets:
+            found.update(self.gated.get(net, ()))
+            if net in self.component_of:
+                found.add(self.component_of[net])
+        return found
+
     def write(self, vectors):
         """Settled values after applying the input vectors in turn, the first from nothing known."""
         values = self.fresh(vectors[0])
@@ -415,6 +424,25 @@ class Network:
             self.apply(values, vector)
             self.settle(values)
         return values
+
+    def floating(self, values):
+        """Non-source nets that no conducting or possibly conducting device joins to a source."""
+        adjacency = {}
+        for drain, source, gate, kind, _ in self.edges:
+            if values[gate] != (0 if kind == "n" else 1):
+                adjacency.setdefault(drain, []).append(source)
+                adjacency.setdefault(source, []).append(drain)
+        reached = set(self.sources)
+        frontier = list(self.sources)
+        while frontier:
+            net = frontier.pop()
+            for other in adjacency.get(net, ()):
+                if other not in reached:
+                    reached.add(other)
+                    if other not in self.sources:
+                        frontier.append(other)
+        nets = {net for edge in self.edges for net in edge[:2]}
+        return sorted(nets - reached)
 
     # structure
 
@@ -531,6 +559,14 @@ def strongly_connected(graph):
 
 # the cell's settled states
 
+OUTCOMES = ("recovered", "undecided", "unrecovered")
+
+
+def worse(first, second):
+    """The worse of two outcomes: an upset left wrong outranks one left undecided."""
+    return max(first, second, key=OUTCOMES.index)
+
+
 @dataclass
 class State:
     label: str
@@ -614,7 +650,7 @@ class Analysis:
     def judged(self):
         return sorted(set(self.storage) | set(self.control) | {self.network.index[self.output]})
 
-    def outcome(self, state, upset, released=()):
+    def outcome(self, state, upset):
         """'recovered', 'unrecovered' or 'undecided' for nets upset together in a settled state."""
         network = self.network
         reference = state.values
@@ -629,14 +665,10 @@ class Analysis:
             rank = {reference[net]: 0, X: 1, 1 - reference[net]: 2}
             return rank[new] > rank[old]
 
-        touched = set()
-        for net in held:
-            touched.update(network.gated.get(net, ()))
-            if net in network.component_of:
-                touched.add(network.component_of[net])
         try:
-            network.settle(values, held=held, accept=toward_wrong, start=touched)
-            network.settle(values, start=range(len(network.components)))
+            network.settle(values, held=held, accept=toward_wrong, start=network.touched(held))
+            moved = {net for net, level in enumerate(values) if level != reference[net]}
+            network.settle(values, start=network.touched(moved))
         except Undecided:
             return "undecided"
         judged = self.judged()
@@ -648,16 +680,13 @@ class Analysis:
 
     def upsets(self, sets, opposite_only=False):
         """{(nets, stored value): outcome}, the worse over the hold states of that value."""
-        rank = {"recovered": 0, "undecided": 1, "unrecovered": 2}
         results = {}
         for state in self.hold_states():
             if opposite_only and state.values[self.network.index[self.data]] == state.stored:
                 continue
             for nets in sets:
                 key = (nets, state.stored)
-                found = self.outcome(state, nets)
-                if key not in results or rank[found] > rank[results[key]]:
-                    results[key] = found
+                results[key] = worse(results.get(key, "recovered"), self.outcome(state, nets))
         return results
 
     # static paths
@@ -784,7 +813,9 @@ def figures(analysis, pairs=True):
     for (nets, stored), found in sorted({**single, **paired}.items()):
         if found != "recovered":
             lines.append(f"control upset of {analysis.label(nets)} holding {stored}: {found}")
+    floating = sum(len(set(analysis.network.floating(state.values)) & set(storage)) for state in analysis.hold_states())
     printed += [
+        ("floating_nodes", floating),
         ("control_nodes", len(control)),
         ("unrecovered", sum(by_size.values())),
         ("undecided", undecided),

@@ -1,0 +1,3 @@
+kind = "celement"
+inputs = ["A", "B"]
+output = "Y"

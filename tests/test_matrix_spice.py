@@ -1,0 +1,64 @@
+import pytest
+
+from kilt import latchsim, spice
+
+CORNERS = ("typ", "slow", "hot")
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Every run of this file at once, one ngspice process each; the figures print under pytest -s."""
+    sizings, strikes = latchsim.everything(tmp_path_factory.mktemp("latchsim"), CORNERS)
+    print("\n" + "\n".join(latchsim.report(sizings, strikes)))
+    return {found["corner"]: found for found in sizings}, {(found["cell"], found["bit"]): found for found in strikes}
+
+
+def test_transistor_count():
+    # 4 GATE inverters, the D inverter, 8 transmission gates, 15 C-elements, the ISST and the Q inverter
+    assert latchsim.transistors(latchsim.MATRIX) == 8 + 2 + 16 + 60 + 8 + 2
+    assert latchsim.transistors(latchsim.DICE) == 26
+
+
+# sizing
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_q_follows_d(runs, corner):
+    found = runs[0][corner]
+    assert found["followed"] == {"rise": True, "fall": True}
+    assert found["delay"]["rise"] > 0
+    assert found["delay"]["fall"] > 0
+
+
+@pytest.mark.parametrize("bit", (0, 1))
+@pytest.mark.parametrize("corner", CORNERS)
+def test_hold_against_d(runs, corner, bit):
+    found = runs[0][corner]["hold"][bit]
+    assert found["unsettled"] == []
+    assert found["q_excursion"] < 0.1 * spice.corner(corner).vdd
+
+
+# strikes in hold
+
+def test_injected_charge(runs):
+    for found in runs[1].values():
+        for node in found["nodes"]:
+            assert found["charge"][node] == pytest.approx(latchsim.CHARGE, rel=0.01), (found["cell"], found["bit"], node)
+            assert found["peak"][node] == pytest.approx(latchsim.peak_current(), rel=0.02), (found["cell"], found["bit"], node)
+
+
+@pytest.mark.parametrize("bit", (0, 1))
+def test_matrix_triple_recovers(runs, bit):
+    found = runs[1][(latchsim.MATRIX, bit)]
+    assert found["before"] == []
+    # struck nodes must pass mid-rail, or the recovery proves nothing
+    assert all(found["excursion"][node] > 0.5 * found["vdd"] for node in found["nodes"])
+    assert found["unsettled"] == []
+    assert found["verdict"] == found["switch"] == "recovered"
+
+
+@pytest.mark.parametrize("bit", (0, 1))
+def test_dice_pair_flips(runs, bit):
+    found = runs[1][(latchsim.DICE, bit)]
+    assert found["before"] == []
+    assert "Q" in found["unsettled"]
+    assert found["verdict"] == found["switch"] == "unrecovered"

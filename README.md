@@ -9,8 +9,9 @@ KILT (Keeper-Interlocked Latch Trials) is a library of upset-hardened storage ce
 | ki_cel2_1 | Two-input C-element, Y takes the common value when A and B agree and holds otherwise | A B Y | 8 | 3.36 um (7 sites) | drawn, LVS and DRC clean, LEF, Liberty at typ, slow and hot, Verilog with specify, in the block |
 | ki_isst_1 | Input-split Schmitt trigger with the function of ki_cel2_1 and hysteresis, used as C-element, SET filter and delay element | A B Y | 12 | 5.28 um (11 sites) | as ki_cel2_1 |
 | ki_dicelat_1 | DICE latch, transparent while GATE is high, Q not inverted, a drop-in for sg13g2_dlhq_1 | D GATE Q | 26 | 12.48 um (26 sites) | as ki_cel2_1, with latch arcs, setup, hold and pulse width |
+| ki_mtxlat_1 | 4x4 matrix latch of fifteen interlocked C-elements and one ISST, transparent while GATE is high, Q not inverted | D GATE Q | 96 | not drawn | schematic with switch-level rows met on it; layout, LEF, Liberty and Verilog pending |
 
-The rest of the set (ki_mtxlat_1, ki_dicelat_2, ki_dnulat_1, ki_dicedff_1 and ki_cel2_2) is not built yet and stands in signoff/pending.
+The rest of the set (ki_dicelat_2, ki_dnulat_1, ki_dicedff_1 and ki_cel2_2) is not built yet and stands in signoff/pending.
 
 ki_cel2_1 holds its state statically. Series input stacks drive the state node (state_b), a weak keeper (W = 0.15 um, L = 0.5 um) holds it while A and B differ, and an output inverter isolates it from the routed load. The spec rows keeper_pull_down and keeper_pull_up of signoff/kilt.toml hold the input stack against the keeper at full strength (bench cells/ki_cel2_1/keeper.sp, with Y forced opposite the new state). The state node must end within 20% of VDD of its new rail at typ, slow and hot, each at -40 C and 125 C and at 1.08 V and 1.32 V. The fast and skewed process corners (ff, fs, sf) are not locked corners, so the keeper is not checked there, and that gap stands in signoff/pending. The row conventions are in doc/row.rst.
 
@@ -27,6 +28,27 @@ The bench isst_hysteresis sweeps A and B together up and then down at the DC ope
 ki_dicelat_1 stores D on four nodes. x1 and x3 hold D and x2 and x4 its complement, and each node is driven by a PMOS gated from the node before it and an NMOS gated from the node after it, so a single upset node is restored by the two nodes it does not drive. While GATE is high, four transmission gates write the buffered D (d_bb) into x1 and x3 and its complement (d_b) into x2 and x4. GATE is buffered inside the cell (gate_b and gate_bb), so these two nets are the control nodes whose strikes the study reports apart. Q is an inverter on x2. The core devices are 0.30 um wide and the transmission gates and D buffers 0.64 um (NMOS) and 1.12 um (PMOS), because with weaker writers the operating point in transparent mode can keep the old value against the transmission gates. The setup, hold and pulse-width searches pass only when Q and all four storage nodes are within 10% of VDD of their new rails 20 ns after GATE falls. The layout routes x3 and x4 on GatPoly along the top of the cell, and its wire resistance is not extracted (`signoff` extracts capacitance only for these cells).
 
 The fault dice_d_gate_swap of signoff/kilt.toml exchanges D and GATE in the schematic and the layout of a copy, so LVS still matches, and the logic check must then fail. Its build is `make layout` alone, because a characterisation of the swapped latch would fail and count as no catch.
+
+ki_mtxlat_1 stores D in a matrix of four columns. While GATE is high, four input transmission gates write the inverted D (d_b) into the first-column nodes a1 to a4. Columns b, c, d and e are two-input C-elements, each taking two different nodes of the column before and each node feeding two devices of the next, and every column inverts. While GATE is low, four feedback transmission gates join each last-column output e1 to e4 to a1 to a4, so every node is held by the two nodes that feed it and a node whose inputs disagree keeps its charge until they agree again. b4 is the cut-off core of ki_isst_1, without its keeper and output inverter, and every last-column device has an input in its fan-out, so a short pulse at D that reaches the fast C-elements is stopped at the last column. Q is an inverter on e1, ahead of its feedback gate, so Q follows D only through the matrix. GATE is buffered in two separate chains, gate_b1 and gate_bb1 for the gates of a1 and a2 and gate_b2 and gate_bb2 for those of a3 and a4, so a strike on one chain writes D into two first-column nodes at most. The C-elements, transmission gates and chain inverters are 0.42 um (NMOS) and 0.64 um (PMOS) wide, the feedback devices of the ISST core 0.30 um, and the D and Q inverters 0.64 um and 1.12 um.
+
+The wiring of the matrix block of the schematic is written by `python -m kilt.matrix --seed 1 --limit 100000 --write cells/ki_mtxlat_1/ki_mtxlat_1.spice`, which draws wirings until one meets the constraints of the plan (the first draw of seed 1 did). The search judges recovery on a C-element model in which each last-column output and the first-column node it feeds are one node, and the switch-level analysis below then judges the transistor netlist. The schematic was run in ngspice by `python -m kilt.latchsim` at commit COMMIT. It has 96 transistors, Q followed D at typ, slow and hot with 0.0234 pF on Q, and in hold every storage node settled within 10% of VDD of its rail with D moved to the other level. These are schematic figures without parasitics.
+
+| Corner | D to Q rise (ns) | D to Q fall (ns) |
+|---|---|---|
+| typ | 0.637 | 0.647 |
+| slow | 0.997 | 1.006 |
+| hot | 0.659 | 0.669 |
+
+The same run strikes a1, b2 and c3 of the matrix together with 100 fC each in hold, and x1 and x3 of ki_dicelat_1, on the schematics at typ. The strike is a double-exponential current (5 ps and 50 ps) whose integral ngspice gives as 100.2 fC. Both verdicts agree with the switch-level analysis. Q of the matrix crosses VDD/2 for about 0.4 ns in these strikes because a1 is joined to e1, which drives Q, and the same happens for a1 or e1 struck alone. The matrix keeps its value, but a glitch of that length reaches whatever Q feeds.
+
+| Strike | Stored value | ngspice | Switch level |
+|---|---|---|---|
+| ki_mtxlat_1 a1, b2, c3 | 0 | every node back within 10% of VDD 0.58 ns after the strike | recovered |
+| ki_mtxlat_1 a1, b2, c3 | 1 | every node back 0.51 ns after the strike | recovered |
+| ki_dicelat_1 x1, x3 | 0 | all four storage nodes and Q flipped | unrecovered |
+| ki_dicelat_1 x1, x3 | 1 | all four storage nodes and Q flipped | unrecovered |
+
+The fault matrix_dropped_interlock gives the C-element that drives b1 the input a3 twice, so the interlock from a1 is dropped, and the row matrix_tnu_recovery must then fail on the schematic. ki_mtxlat_1 is not drawn yet. Its [[cell]] entry has `layout = ""`, so `signoff` meets its rows on the schematic, and the checks that need a layout, LEF, Liberty or Verilog stand in signoff/pending.
 
 ### Beside sg13g2_dlhq_1
 
@@ -57,6 +79,65 @@ kilt/characterise.py simulates the netlist that `signoff extract` writes, with t
 A constraint or pulse-width trial passes only when Q and every storage node are within 10% of VDD of their new rail 20 ns after the GATE edge. A C-element's arcs carry a `when` on the other input, with rise and fall in separate timing groups, because Y rises only with the other input high and falls only with it low. Leakage agrees with a 20 us transient of the same state, and a transient read 20 ns after the change is several times too high (tests/test_characterise.py on sg13g2_dlhq_1). The unit tests run the latch path at one grid point on sg13g2_dlhq_1, against the kit's typ Liberty, and on ki_dicelat_1, against its own committed Liberty.
 
 Each ngspice process runs one arc, one set of leakage states or one constraint search of one cell and corner, loops over its points with `alterparam`, `reset` and `tran`, and has its own folder under build/char/runs with a .spiceinit that sets one thread. The processes are spread over `nproc` workers, and the run counts and times are in doc/ci_budget.rst.
+
+## Switch-level analysis
+
+kilt/switchlevel.py reads a transistor netlist (the schematic, or the netlist that `signoff extract` writes) and models each device as a switch. Nets joined by conducting devices share their paths to the rails and inputs. A path is weak when it passes a PMOS toward VSS, an NMOS toward VDD or any device longer than 0.13 um (a keeper), and strong otherwise. A net takes the level of its stronger paths, is unknown where paths of equal strength reach both levels and keeps its charge where none reaches a rail, and floating nets joined to each other share their charge. An unknown node counts as wrong.
+
+The settled states are written from the logic levels: every input combination of a C-element with each output it can hold, and for a latch both values of D in transparent mode and both stored values in hold with D at either level. The storage nodes are found from the structure, never from the names, as the gate outputs (nets with both NMOS and PMOS diffusions) whose group of conducting nets lies on a feedback loop in a hold state and that settle at a rail there. The control nodes are the gate outputs that GATE alone sets.
+
+| Figure | Meaning |
+|---|---|
+| static_paths | settled states with a chain of conducting devices from VDD to VSS, including every hold case |
+| hold_cases | parts of the hold states settled from every level of their storage nodes, which include every state a late GATE edge or a mixed first column reaches |
+| storage_nodes, control_nodes | nodes found from the structure |
+| floating_nodes | storage nodes with no driver in a settled hold state |
+| unrecovered | single, double and triple storage-node upsets in hold, over both stored values, that end with a storage node, control node or Q wrong or unknown |
+| undecided | those of them left unknown by a fight of equal strength |
+| snu_unrecovered, dnu_unrecovered, tnu_unrecovered | the same by the number of nodes upset |
+| control_unrecovered | single control-node upsets in hold with D opposite the stored value |
+| control_pairs_unrecovered | pairs of control nodes, and a control node with a storage node |
+
+An upset holds its nodes at the wrong level while the errors spread as far as they can (only changes away from the settled level are taken), then releases them and lets every net settle. This is the worst order, and the upset recovers when every judged node ends at its settled level. The bench switch_CELL of signoff/kilt.toml (`python -m kilt.switchlevel CELL`) prints these figures for each cell, once, because no corner bears on it. The rows static_paths_CELL hold on the extracted netlists, and matrix_tnu_recovery, matrix_control_recovery and static_paths_ki_mtxlat_1 on the schematic until ki_mtxlat_1 is drawn.
+
+The figures below were printed by `python -m kilt.switchlevel CELL` at commit COMMIT, on the extracted netlists and on the schematic of ki_mtxlat_1. The sg13g2_dlhq_1 column comes from `python -m kilt.switchlevel sg13g2_dlhq_1 --netlist build/extracted/sg13g2_dlhq_1.spice --descriptions tests/cases`, run once.
+
+| Figure | ki_cel2_1 | ki_isst_1 | ki_dicelat_1 | ki_mtxlat_1 | sg13g2_dlhq_1 |
+|---|---|---|---|---|---|
+| static_paths | 0 | 0 | 0 | 0 | 0 |
+| storage_nodes | 2 | 2 | 4 | 20 | 2 |
+| control_nodes | | | 2 | 4 | 2 |
+| floating_nodes | | | 0 | 0 | 0 |
+| unrecovered | | | 28 | 0 | 6 |
+| undecided | | | 16 | 0 | 0 |
+| snu_unrecovered | | | 8 | 0 | 4 |
+| dnu_unrecovered | | | 12 | 0 | 2 |
+| tnu_unrecovered | | | 8 | 0 | 0 |
+| control_unrecovered | | | 4 | 0 | 3 |
+| control_pairs_unrecovered | | | 18 | 5 | 10 |
+
+Every single upset of ki_dicelat_1 is undecided, because each of its nodes is restored through a fight between a full-strength NMOS and a full-strength PMOS, which a switch-level model cannot judge, and ngspice is the judge of those cases. The pairs x1 with x3 and x2 with x4 flip the latch in both stored values. Its single GATE chain leaves 4 control upsets. The 5 control pairs of ki_mtxlat_1 that do not recover are the pairs with one node on each GATE chain, which write D into all four first-column nodes, so the chains must be drawn apart.
+
+Each of the 32 ways to drop one interlock (one C-element input moved onto the node of its other input) breaks some of the 1,140 triples of the twenty storage nodes, so no interlock of the wiring is redundant. The counts were printed by `python -m kilt.matrix --drops cells/ki_mtxlat_1/ki_mtxlat_1.spice` at commit COMMIT, and tests/test_matrix.py finds the same triples in the C-element model.
+
+| Device | Input dropped, moved onto | Triples broken | Input dropped, moved onto | Triples broken |
+|---|---|---|---|---|
+| b1 | a1 onto a3 | 12 | a3 onto a1 | 35 |
+| b2 | a3 onto a4 | 31 | a4 onto a3 | 31 |
+| b3 | a1 onto a2 | 37 | a2 onto a1 | 34 |
+| b4 | a2 onto a4 | 50 | a4 onto a2 | 39 |
+| c1 | b2 onto b3 | 43 | b3 onto b2 | 35 |
+| c2 | b1 onto b4 | 42 | b4 onto b1 | 35 |
+| c3 | b2 onto b4 | 21 | b4 onto b2 | 57 |
+| c4 | b1 onto b3 | 21 | b3 onto b1 | 31 |
+| d1 | c1 onto c2 | 46 | c2 onto c1 | 32 |
+| d2 | c1 onto c3 | 36 | c3 onto c1 | 45 |
+| d3 | c3 onto c4 | 32 | c4 onto c3 | 55 |
+| d4 | c2 onto c4 | 35 | c4 onto c2 | 36 |
+| e1 | d1 onto d2 | 17 | d2 onto d1 | 29 |
+| e2 | d1 onto d4 | 35 | d4 onto d1 | 26 |
+| e3 | d2 onto d3 | 35 | d3 onto d2 | 27 |
+| e4 | d3 onto d4 | 16 | d4 onto d3 | 31 |
 
 ## Routed block
 
@@ -107,7 +188,7 @@ The brief allows Magic or klayout-pex for extraction. The project characterises 
 |---|---|
 | cells/CELL/ | schematic (CDL), layout macro and Verilog behaviour of one cell |
 | layout/ | Ruby row template and device helper |
-| kilt/ | Python package: LEF generator, ngspice runner, characteriser, Liberty writer and Verilog generator |
+| kilt/ | Python package: cell descriptions, LEF generator, ngspice runner, characteriser, Liberty writer, Verilog generator, switch-level analysis, matrix wiring search and the schematic simulations of the matrix latch |
 | lef/ | committed LEF abstracts, written by `python3 -m kilt.lef` |
 | lib/ | committed Liberty for typ, slow and hot, written by `python -m kilt.liberty` |
 | verilog/ | committed Verilog with specify blocks, written by `python3 -m kilt.verilog` |
