@@ -31,7 +31,7 @@ The fault dice_d_gate_swap of signoff/kilt.toml exchanges D and GATE in the sche
 
 ki_mtxlat_1 stores D in a matrix of four columns. While GATE is high, four input transmission gates write the inverted D (d_b) into the first-column nodes a1 to a4. Columns b, c, d and e are two-input C-elements, each taking two different nodes of the column before and each node feeding two devices of the next, and every column inverts. While GATE is low, four feedback transmission gates join each last-column output e1 to e4 to a1 to a4, so every node is held by the two nodes that feed it and a node whose inputs disagree keeps its charge until they agree again. b4 is the cut-off core of ki_isst_1, without its keeper and output inverter, and every last-column device has an input in its fan-out, so a short pulse at D that reaches the fast C-elements is stopped at the last column. Q is an inverter on e1, ahead of its feedback gate, so Q follows D only through the matrix. GATE is buffered in two separate chains, gate_b1 and gate_bb1 for the gates of a1 and a2 and gate_b2 and gate_bb2 for those of a3 and a4, so a strike on one chain writes D into two first-column nodes at most. The C-elements, transmission gates and chain inverters are 0.42 um (NMOS) and 0.64 um (PMOS) wide, the feedback devices of the ISST core 0.30 um, and the D and Q inverters 0.64 um and 1.12 um.
 
-The wiring of the matrix block of the schematic is written by `python -m kilt.matrix --seed 1 --limit 100000 --write cells/ki_mtxlat_1/ki_mtxlat_1.spice`, which draws wirings until one meets the constraints of the plan (the first draw of seed 1 did). The search judges recovery on a C-element model in which each last-column output and the first-column node it feeds are one node, and the switch-level analysis below then judges the transistor netlist. The schematic was run in ngspice by `python -m kilt.latchsim` at commit COMMIT. It has 96 transistors, Q followed D at typ, slow and hot with 0.0234 pF on Q, and in hold every storage node settled within 10% of VDD of its rail with D moved to the other level. These are schematic figures without parasitics.
+The wiring of the matrix block of the schematic is written by `python -m kilt.matrix --seed 1 --limit 100000 --write cells/ki_mtxlat_1/ki_mtxlat_1.spice`, which draws wirings until one meets the constraints of the plan (the first draw of seed 1 did). The search judges recovery on a C-element model in which each last-column output and the first-column node it feeds are one node, and the switch-level analysis below then judges the transistor netlist. The schematic was run in ngspice by `python -m kilt.latchsim` at commit 1e1023b. It has 96 transistors, Q followed D at typ, slow and hot with 0.0234 pF on Q, and in hold every storage node settled within 10% of VDD of its rail with D moved to the other level. These are schematic figures without parasitics.
 
 | Corner | D to Q rise (ns) | D to Q fall (ns) |
 |---|---|---|
@@ -100,7 +100,7 @@ The settled states are written from the logic levels: every input combination of
 
 An upset holds its nodes at the wrong level while the errors spread as far as they can (only changes away from the settled level are taken), then releases them and lets every net settle. This is the worst order, and the upset recovers when every judged node ends at its settled level. The bench switch_CELL of signoff/kilt.toml (`python -m kilt.switchlevel CELL`) prints these figures for each cell, once, because no corner bears on it. The rows static_paths_CELL hold on the extracted netlists, and matrix_tnu_recovery, matrix_control_recovery and static_paths_ki_mtxlat_1 on the schematic until ki_mtxlat_1 is drawn.
 
-The figures below were printed by `python -m kilt.switchlevel CELL` at commit COMMIT, on the extracted netlists and on the schematic of ki_mtxlat_1. The sg13g2_dlhq_1 column comes from `python -m kilt.switchlevel sg13g2_dlhq_1 --netlist build/extracted/sg13g2_dlhq_1.spice --descriptions tests/cases`, run once.
+The figures below were printed by `python -m kilt.switchlevel CELL` at commit 1e1023b, on the extracted netlists and on the schematic of ki_mtxlat_1. The sg13g2_dlhq_1 column comes from `python -m kilt.switchlevel sg13g2_dlhq_1 --netlist build/extracted/sg13g2_dlhq_1.spice --descriptions tests/cases`, run once.
 
 | Figure | ki_cel2_1 | ki_isst_1 | ki_dicelat_1 | ki_mtxlat_1 | sg13g2_dlhq_1 |
 |---|---|---|---|---|---|
@@ -118,7 +118,7 @@ The figures below were printed by `python -m kilt.switchlevel CELL` at commit CO
 
 Every single upset of ki_dicelat_1 is undecided, because each of its nodes is restored through a fight between a full-strength NMOS and a full-strength PMOS, which a switch-level model cannot judge, and ngspice is the judge of those cases. The pairs x1 with x3 and x2 with x4 flip the latch in both stored values. Its single GATE chain leaves 4 control upsets. The 5 control pairs of ki_mtxlat_1 that do not recover are the pairs with one node on each GATE chain, which write D into all four first-column nodes, so the chains must be drawn apart.
 
-Each of the 32 ways to drop one interlock (one C-element input moved onto the node of its other input) breaks some of the 1,140 triples of the twenty storage nodes, so no interlock of the wiring is redundant. The counts were printed by `python -m kilt.matrix --drops cells/ki_mtxlat_1/ki_mtxlat_1.spice` at commit COMMIT, and tests/test_matrix.py finds the same triples in the C-element model.
+Each of the 32 ways to drop one interlock (one C-element input moved onto the node of its other input) breaks some of the 1,140 triples of the twenty storage nodes, so no interlock of the wiring is redundant. The counts were printed by `python -m kilt.matrix --drops cells/ki_mtxlat_1/ki_mtxlat_1.spice` at commit 1e1023b, and tests/test_matrix.py finds the same triples in the C-element model.
 
 | Device | Input dropped, moved onto | Triples broken | Input dropped, moved onto | Triples broken |
 |---|---|---|---|---|
