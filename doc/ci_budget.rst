@@ -1,113 +1,161 @@
 CI run budget
 =============
 
-CI must end within 60 minutes on the 8-core machine that runs it. The figures below are measured, and each names the run that made it. Times are wall-clock seconds unless they are given as ngspice job time, which is the sum of the times of the ngspice jobs and counts every core.
+CI must end within 60 minutes, and the ngspice job time of a whole run, the characterisation and every bench that ``signoff`` runs together, is kept under 100 CPU-minutes, of which 40 are allowed for characterisation. The figures below are measured, and each names the run that made it. Times are wall-clock seconds unless they are given as ngspice job time, which is the sum of the times of the ngspice jobs and counts every core.
 
 Steps of CI
 -----------
 
-The run was ``bash .ci/run`` with ``CI=true`` and an empty HOME, on a clean clone of commit 1bfc2b5 on an 8-core machine.
+The run was ``bash .ci/run`` with ``CI=true`` and an empty HOME, on a clean clone of commit CI_COMMIT on an 8-core machine.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - Time (s)
-   * - Debian packages
-     - 2
-   * - Python environment
-     - 41
-   * - Layout
-     - 14
-   * - LEF
-     - 1
-   * - Extraction
-     - 2
-   * - Unit tests (129)
-     - 77
-   * - Characterisation and Liberty (``make lib``)
-     - 269
-   * - Verilog
-     - 4
-   * - Routed block (``make block``)
-     - 85
-   * - ``signoff run``
-     - 47
-   * - Total
-     - 543
-
-The unit tests include the ngspice cases of the characteriser. In a separate ``pytest --durations`` run on the same machine, the latch path on sg13g2_dlhq_1 at one grid point took 12.7 s and the leakage case with its 20 us transient 6.6 s.
+CI_STEPS
 
 Characterisation
 ----------------
 
-The characteriser runs one ngspice process for each arc, for the leakage states and for each constraint search of a cell at a corner, and spreads them over the workers. It prints the runs and the job time of each cell and corner.
+Each arc and each set of leakage states is one ngspice process that loops over its points. Each constraint search (one for each D edge, giving setup and hold together) and each pulse-width search keeps one ngspice process open in pipe mode and decides every run from the one before. The characteriser prints the runs and the job time of each cell and corner, and the time of each job.
+
+The old and the new searches were timed in one run on one machine, back to back and with nothing else running: ``python -m kilt.characterise ki_cel2_1 ki_isst_1 ki_dicelat_1`` at typ, slow and hot, first from a work tree of commit ab01389 (the searches before this change) and then from the work tree of this change, both on the netlists that ``signoff extract`` wrote at this change.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Corner
-     - Runs
-     - ngspice job time (s)
-     - Run
+     - Runs, old
+     - ngspice job time, old (s)
+     - Runs, new
+     - ngspice job time, new (s)
    * - ki_cel2_1
      - typ
      - 100
-     - 19.4
-     - CI run above
+     - 24.3
+     - 100
+     - 17.9
    * - ki_cel2_1
      - slow
      - 100
-     - 25.8
-     - CI run above
+     - 31.2
+     - 100
+     - 23.5
    * - ki_cel2_1
      - hot
      - 100
-     - 19.2
-     - CI run above
+     - 22.8
+     - 100
+     - 15.9
    * - ki_isst_1
      - typ
      - 100
-     - 30.2
-     - CI run above
+     - 33.3
+     - 100
+     - 20.9
    * - ki_isst_1
      - slow
      - 100
-     - 37.7
-     - CI run above
-   * - ki_isst_1
-     - hot
+     - 42.0
      - 100
      - 30.1
-     - CI run above
+   * - ki_isst_1
+     - hot
+     - 100
+     - 31.7
+     - 100
+     - 21.0
    * - ki_dicelat_1
      - typ
      - 516
-     - 539.4
-     - CI run above
+     - 649.5
+     - 311
+     - 85.1
    * - ki_dicelat_1
      - slow
      - 516
-     - 599.2
-     - CI run above
+     - 644.2
+     - 315
+     - 82.5
    * - ki_dicelat_1
      - hot
      - 516
-     - 621.7
-     - CI run above
+     - 560.7
+     - 314
+     - 78.1
+
+The whole characterisation took 287.6 s of wall time and 33.0 CPU-minutes with the old searches, and 54.5 s and 6.2 CPU-minutes with the new ones. ki_dicelat_1 now takes 7.2 to 7.8 times less job time at each corner. Its 85.1 s at typ were 15.9 s for the D arc, 28.5 s for the GATE arc, 3.1 s for leakage, 14.3 s and 19.1 s for the two constraint searches and 4.1 s for the width search, so the arcs are now the larger part. The C-elements gained because every point now changes its sources in place with ``alter`` instead of reading the circuit again with ``reset`` (75 ms a point on ki_dicelat_1).
+
+The cost fell for four reasons, each seen on ki_dicelat_1 at typ. A run of the old searches lasted 27 ns at a 20 ps largest step and started its own ngspice process, about 1.4 s in all. A run of the new searches starts 0.3 ns before its first edge and ends a 2 ns window after its last edge, 2.6 ns at the fastest grid point (0.10 s) and about 7 ns at the slowest (0.3 s), in a process that stays open. Setup and hold of one D edge share their runs until one lands between the two boundaries, and a width that passes at one full ramp takes one run, so the runs of the searches fell from 416 to 211. A run whose two edges both take longer than 0.5 ns has a largest step of 50 ps, which saved 18% of the search time in a one-off run.
+
+Settle window
+-------------
+
+A constraint or width run is judged on Q and every storage node at the end of its settle window. The window is three times the slowest settling of Q and the storage nodes after a fast D edge while the latch is transparent, and never less than 2 ns after the last edge. Each search measures that settling on the cell at its corner before its first trial. A run near a boundary settles more slowly than a clean capture, and a window that is too short only makes a constraint pessimistic, so the factor of three leaves room without hiding a node that floats. Every window of the run above came out at the 2 ns floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Slowest settling after D (ns)
+     - Window (ns)
+     - Run
+   * - ki_dicelat_1
+     - typ
+     - 0.365
+     - 2.00
+     - the new characterisation above
+   * - ki_dicelat_1
+     - slow
+     - 0.505
+     - 2.00
+     - the new characterisation above
+   * - ki_dicelat_1
+     - hot
+     - 0.345
+     - 2.00
+     - the new characterisation above
    * - sg13g2_dlhq_1
      - typ
-     - 500
-     - 527.7
-     - ``python -m kilt.characterise sg13g2_dlhq_1 --corner typ --descriptions tests/cases --no-area``, once, outside CI
+     - 0.206
+     - 2.00
+     - ``python -m kilt.characterise sg13g2_dlhq_1 --descriptions tests/cases --no-area`` at typ, slow and hot, once
+   * - sg13g2_dlhq_1
+     - slow
+     - 0.305
+     - 2.00
+     - as above
+   * - sg13g2_dlhq_1
+     - hot
+     - 0.206
+     - 2.00
+     - as above
+   * - ki_mtxlat_1 (schematic)
+     - typ
+     - 0.605
+     - 2.00
+     - ``python -m kilt.characterise ki_mtxlat_1`` at typ on the schematic, once (see the projection)
 
-The three cells at three corners took 266.9 s of wall time on 8 workers, set by the longest search of ki_dicelat_1. Each of the 100 runs of a C-element corner is one transient (98 for the two arcs, each with rise and fall, and 2 for leakage). The 500 runs of sg13g2_dlhq_1 are 98 arc transients, 2 leakage runs, about 300 runs of the 12 setup and hold searches and 96 runs of the pulse-width searches, and took 105.8 s of wall time, set by the longest search. A constraint or pulse-width run costs about 1 s, because it holds 20 ns after the GATE edge at a largest step of 20 ps and every round of a search starts its own ngspice process.
+Largest step
+------------
+
+The largest step of a constraint or width run is a tenth of its faster edge, between 20 and 50 ps. A one-off comparison on ki_dicelat_1 at typ ran both constraint searches with a uniform largest step of 5, 20 and 50 ps. Against 5 ps, 20 ps moved entries by up to 16.5 ps and 50 ps by up to 20.6 ps, most of them at grid points with a fast edge, where the rule keeps 20 ps. Two looser steps for the arcs were tried once on the GATE arc of ki_dicelat_1 at typ and dropped. A tenth of the output edge alone changed the internal energy at large loads by up to half, and a twentieth of a slow input ramp doubled the output transition at small loads, so the arcs keep a tenth of the faster of the input ramp and the output edge.
+
+Against the kit and against the old searches
+--------------------------------------------
+
+tests/test_kit_constraints.py runs both constraint searches and the width search of sg13g2_dlhq_1 at typ over the kit's grid (four D slews by four GATE slews, and four GATE slews) on the project's extraction, and compares every entry with the kit's typ Liberty. The worst differences in its run on this change were 24.6 ps (setup, D rising), 37.9 ps (setup, D falling), 35.6 ps (hold, D rising), 50.7 ps (hold, D falling) and 40.8 ps (pulse width). One entry lies more than 45 ps from the kit's and is listed in the test as a miss: hold with D falling at a D slew of 0.0186 ns and a GATE slew of 2.5074 ns, 51 ps later than the kit's, which the architecture (Characterisation) traces to a 0.92 fF coupling capacitance between gate_b and gate_bb in the project's extraction.
+
+The new entries of ki_dicelat_1 (from the run above) and of sg13g2_dlhq_1 (from the run in the window table) were compared with the old ones (the work tree of ab01389, run on the same netlists) at typ, slow and hot: 240 entries of setup, hold and width. 58 moved by more than one bisection step of the old search (2 ps at the first grid point, 7 or 19 ps at the others, 2 ps for widths).
+
+- 36 setup entries moved later, by 5.9 to 162.5 ps. Setup is now the later of the functional boundary and the 20% push-out of D to Q, and for 35 of them the hold at the same grid point, which keeps the functional rule, moved by at most one step, so the push-out accounts for the move. The largest moves are at a fast D edge into a slow GATE edge, where sg13g2_dlhq_1 at typ went from -4.4 ps to 140.4 ps against the kit's 138.4 ps.
+- 18 width entries moved to exactly one full ramp (0.8606, 2.105 and 4.179 ns at the three slower GATE slews), because pulses now reach the rail. The old widths were triangle pulses of 0.22 to 0.73 ns.
+- 5 entries moved by more than one step for no change of definition, and are listed here: the hold of ki_dicelat_1 with D rising at typ (D 2.5074 ns, GATE 0.51636 ns, -7.7 ps) and at hot (D and GATE 0.51636 ns, -10.2 ps), the hold of sg13g2_dlhq_1 with D falling at typ and slow (D and GATE 0.51636 ns, -8.0 ps and -10.9 ps), and the setup of sg13g2_dlhq_1 with D falling at slow at the same point (+12.6 ps, with its hold moving too). Every one is at a grid point whose two edges are slower than 0.5 ns, where the largest step is now 50 ps instead of 20 ps, and each move is 1.1 to 1.8 steps of the old search, which is the size of error the step comparison above found.
+
+The arcs check of ``signoff run`` passes on every drawn cell at typ, slow and hot with these tables. It found ki_dicelat_1 working a little past each setup, hold and width that it tried and disturbed short of it (setup 5% past and 30% short), so the push-out setup and the check's short trial hold together at the grid point that it chooses.
 
 Projection for eight cells
 --------------------------
 
-The projection scales the measured job time of three corners with the transistor count of the architecture's cell table, from ki_cel2_1 for the C-elements and from ki_dicelat_1 for the latches and the flip-flop. It is an estimate, not a measurement.
+The projection scales the measured job time of the three corners by the transistor count of the architecture's cell table, from ki_cel2_1 for the C-elements and from ki_dicelat_1 for the other latches and the flip-flop. The matrix latch was characterised once at typ on its schematic (``python -m kilt.characterise ki_mtxlat_1 ki_dicelat_1 --corner typ`` on the schematics, with each M line written as an X line, because the kit's devices are subcircuits in ngspice). It took 371.6 s, against 88.8 s for the schematic of ki_dicelat_1 in the same run and 85.1 s for the extraction of ki_dicelat_1 in the timing run above. Three corners are taken as the 2.89 times typ that ki_dicelat_1 needed, and 30% is added as a margin for the matrix's parasitics, which are not extracted yet. It is an estimate, not a measurement.
 
 .. list-table::
    :header-rows: 1
@@ -119,38 +167,38 @@ The projection scales the measured job time of three corners with the transistor
    * - ki_cel2_1
      - 8
      - measured
-     - 1.1
+     - 1.0
    * - ki_isst_1
      - 12
      - measured
-     - 1.6
+     - 1.2
    * - ki_cel2_2
      - 14
      - ki_cel2_1
-     - 1.9
+     - 1.7
    * - ki_dicelat_1
      - 26
      - measured
-     - 29.3
+     - 4.1
    * - ki_dicelat_2
      - 28
      - ki_dicelat_1
-     - 32
+     - 4.4
    * - ki_dnulat_1
      - 50
      - ki_dicelat_1
-     - 56
+     - 7.9
    * - ki_dicedff_1
      - 48
      - ki_dicelat_1
-     - 54
+     - 7.6
    * - ki_mtxlat_1
-     - 90
-     - ki_dicelat_1
-     - 102
+     - 96
+     - its schematic at typ
+     - 23.3
    * - Total
      -
      -
-     - 278
+     - 51.2
 
-278 minutes of job time is at least 35 minutes of wall time on 8 workers, against the 14 minutes (108 CPU-minutes) that the architecture estimated. With the other steps (about 5 minutes today, and the strike benches still to come) the whole set at today's cost leaves no margin in the 60 minutes of CI. The latch searches are the cost, and it must come down before the later latches land. One ngspice session for each whole search, instead of one process for each round, would save the start-up of about 0.2 s, a fifth of a constraint run. A largest step of 200 ps during the quiet 20 ns made a search of sg13g2_dlhq_1 2.3 times faster, but it moved six of 16 entries, each with a 2.5074 ns slew on D or GATE, by 20 to 88 ps in a one-off comparison on sg13g2_dlhq_1 at typ, so it is not used until the arcs check of ``signoff run`` has been run against it on a latch of ours. A largest step of 50 ps in the same comparison was only 1.23 times faster and moved one entry by 21 ps, which is one bisection step at that grid point.
+51 CPU-minutes is above the 40 that the architecture allows for characterisation, so plan:budget:latch_searches stays in signoff/pending with these figures. The latch searches are no longer the cost: on the schematic of the matrix latch at typ they took 150 s of 372 s, and the two arcs took 211 s, because an arc point runs at a largest step of a tenth of its faster edge for the whole of its edges and settling. ki_dicelat_2 will add reset arcs and recovery and removal searches that the scaling above does not count.

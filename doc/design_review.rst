@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the findings of the design review of the KILT architecture (R1 to R15), which was made against the requirements alone, and each finding was fixed in the architecture. Cases S1 and S2 were raised later from a reading of the architecture, and their rules will be followed by the parts of the work that build the affected benches. Findings R16 to R19 come from the review of the architecture's later changes, and R20 to R23 from the review of the matrix latch and the switch-level analysis.
+The table keeps the findings of the design review of the KILT architecture (R1 to R15), which was made against the requirements alone, and each finding was fixed in the architecture. Cases S1 and S2 were raised later from a reading of the architecture, and their rules will be followed by the parts of the work that build the affected benches. Findings R16 to R19 come from the review of the architecture's later changes, R20 to R23 from the review of the matrix latch and the switch-level analysis, and R24 to R26 from the review of the constraint definitions and their cost.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
    * - R5 Late data edge in the matrix latch
      - GATE falls after the last-column output that feeds a1 has switched but before the other three have. These float and share charge with a2 to a4, Q reads correctly, and the stale nodes leak away in about 2 us at hot, after which Q can flip in standby.
      - medium
-     - Setup, hold and pulse width pass only when every storage node is within 10% of its new rail 20 ns after GATE falls.
+     - Setup, hold and pulse width pass only when every storage node is within 10% of its new rail at the end of the settle window after GATE falls.
      - kilt/measure.py (settled) is the pass rule of every setup, hold and pulse-width search in kilt/characterise.py. tests/test_measure.py (test_settled_one_storage_node_left_behind) has Q and three storage nodes at their new values and the fourth not, which must fail. ki_dicelat_1 is the first cell of ours characterised under the rule, and the arcs check of ``signoff run`` finds it working at each setup, hold and pulse width and disturbed 30% short of them. The rule reaches a matrix latch only when the matrix latch issue characterises one.
    * - R6 Unnamed nets in a fault copy
      - A planted layout fault leaves the inner nets of the copy unnamed after extraction, because only nets labelled in the top cell keep their names. A lookup of a1 to d4 by name would crash, and the fault entry would fail on a correct design.
@@ -137,3 +137,18 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - low
      - The matrix uses the cut-off core of ki_isst_1, and the static-path check covers the hold states reachable from a mixed first column.
      - The bench settles every part of every hold state from every level of its storage nodes, which includes every state a mixed first column reaches. tests/test_switchlevel.py (test_matrix_hold_states_with_textbook_isst) finds static paths through the ISST of a copy of the matrix schematic with the textbook core, and none with the committed core.
+   * - R24 A shorter settle window alone does not fit the characterisation allowance
+     - A constraint trial of ki_dicelat_1 lasted 27.1 ns on average (4.3 ns of lead, 2.8 ns of edges, 20 ns of settling), and every round of a search started its own ngspice process. A 2 ns window alone cuts a trial only to 9.1 ns, against the seven times that the projection for eight cells needs.
+     - high
+     - Each trial starts 0.3 ns before its first edge from the DC point of the transparent latch, setup and hold of one D edge share one search by classing each run as captured, mixed or kept, and each search runs in one ngspice process kept open in pipe mode, changing its sources in place. The window is sized to the cell, and the largest step of a run with two slow edges is 50 ps.
+     - kilt/characterise.py (constraint_job, width_job). doc/ci_budget.rst gives the job time of every cell at every corner for the old and the new searches, measured on one machine, and the new projection for eight cells. tests/test_measure.py covers the shared search (test_boundaries_of_one_search and the cases beside it).
+   * - R25 A pulse-width floor of one full ramp broke the bisection
+     - The width search widened its bracket downward when both ends passed, and the pulse builder cut a short pulse to a triangle, so ki_dicelat_1 got triangle widths below a full ramp at the two slower slews, and one bracket raised an error.
+     - high
+     - One trial at a full ramp for each stored value, which is the result when both pass, and otherwise a bisection upward from it that never goes below it. The pulse builder refuses a width shorter than its ramps.
+     - kilt/characterise.py (upward, pulse). tests/test_measure.py (test_pulse_shorter_than_its_ramps, test_width_at_the_floor, test_width_above_the_floor). tests/test_kit_constraints.py finds the widths of sg13g2_dlhq_1 within 41 ps of the kit's at all four GATE slews.
+   * - R26 A D to Q push-out never binds for a flip-flop
+     - For a flip-flop, Q minus D is the separation plus the clock to Q delay, so with the reference taken with D 3 ns ahead every trial with less than 3 ns of separation passes a 20% bound, and setup falls back to the functional rule.
+     - medium
+     - Clocked cells measure the push-out on the clock to Q delay, and latches keep D to Q.
+     - Partly. kilt/characterise.py takes the push-out from the edge of the pin that pushout_pin names, which is D for a latch and the clock for any other sequential kind. No flip-flop is built yet, so the clock branch has not run.

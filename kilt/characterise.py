@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from kilt import measure, spice
 from kilt.cell import CellError, load_cell, stored_levels
 from kilt.measure import MeasureError
@@ -25,12 +27,23 @@ RAMP_SHARE = 0.6
 FAST_SLEW = SLEWS[0]
 CAPACITANCE_POINT = (1, 1)
 
-CONSTRAINT_SETTLE = 20.0
+# constraint and width trials start from the DC point of the transparent latch
+LEAD = 0.3
+CONSTRAINT_STEP = 0.02
+SLOW_STEP = 0.05
+MIN_WINDOW = 2.0
+WINDOW_FACTOR = 3.0
+REFERENCE_AHEAD = 3.0
+PUSHOUT = 1.2
 CONSTRAINT_STEPS = 6
 FIRST_STEPS = 10
 FIRST_BRACKET = (-1.0, 1.0)
 BRACKET_TRIES = 4
-WIDTH_BRACKET = (0.01, 2.0)
+WIDTH_START = 0.7
+WIDTH_SPAN = 0.2
+WIDTH_STEPS = 6
+
+CAPTURED, MIXED, KEPT = "captured", "mixed", "kept"
 
 
 class CharacteriseError(Exception):
@@ -67,18 +80,11 @@ def pwl(level, edges, vdd):
 
 
 def pulse(start, width, length, high, vdd):
-    """Points of a pulse whose 50% points lie width apart, cut to a triangle when too short for its ramps."""
-    if width <= 0:
-        raise CharacteriseError(f"pulse width {width:.4g} ns is not positive")
-    if width >= length:
-        peak = (start + length, start + width)
-        level = high
-    else:
-        middle = start + (width + length) / 2
-        peak = (middle, middle + 1e-6)
-        level = high * (width + length) / (2 * length)
+    """Points of a pulse whose 50% points lie width apart and that reaches the rail."""
+    if width < length:
+        raise CharacteriseError(f"pulse width {width:.4g} ns is shorter than its {length:.4g} ns ramps and would not reach the rail")
     end = start + width + length
-    return [(0.0, 0.0), (start, 0.0), (peak[0], level * vdd), (peak[1], level * vdd), (end, 0.0)]
+    return [(0.0, 0.0), (start, 0.0), (start + length, high * vdd), (start + width, high * vdd), (end, 0.0)]
 
 
 @dataclass
@@ -91,19 +97,18 @@ class Point:
 
 
 class Job:
-    """One ngspice process: every point of a grid, looped with alterparam, reset and tran."""
+    """One ngspice process: every point of a grid looped with alterparam, reset and tran, or a search
+    whose points are decided one at a time in a process kept open in pipe mode."""
 
     def __init__(self, cell, where, folder):
         self.cell = cell
         self.where = where
         self.folder = Path(folder)
         self.runs = 0
+        self.session = None
+        self.probes = []
 
-    def deck(self, points, probes):
-        shape = {pin: len(levels) for pin, levels in points[0].sources.items()}
-        for point in points:
-            if {pin: len(levels) for pin, levels in point.sources.items()} != shape:
-                raise CharacteriseError(f"point {point.label}: source shape differs within a job")
+    def netlist(self, shape):
         nodes = " ".join(self.cell.node(port) for port in self.cell.ports)
         lines = [f"* {self.cell.name} at {self.where.name}", spice.header(self.where).rstrip()]
         lines += [f".include {self.cell.netlist}", f"xdut {nodes} {self.cell.name}"]
@@ -116,17 +121,27 @@ class Job:
             params.update({f"{node}_t{k}": 0.0 for k in range(count)})
             params.update({f"{node}_v{k}": 0.0 for k in range(count)})
         lines.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in params.items()))
-        lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+        return lines
+
+    def commands(self, point, index, probes):
+        """Control lines that run one point: its sources and load are altered in place, because a
+        reset would read the whole circuit and its models again."""
+        lines = [f"alter cload c = {max(point.load, 1e-18) * 1e-12:.9g}"]
+        for pin, levels in point.sources.items():
+            values = " ".join(f"{when * 1e-9:.9g} {level:.9g}" for when, level in levels)
+            lines.append(f"alter @v{self.cell.node(pin)}[pwl] = [ {values} ]")
+        lines.append(f"tran {point.step * 1e-9:.4g} {point.stop * 1e-9:.6g} 0 {point.step * 1e-9:.4g}")
+        lines.append(f"wrdata point{index}.txt " + " ".join(probes))
+        return lines
+
+    def deck(self, points, probes):
+        shape = shape_of(points[0])
+        for point in points:
+            if shape_of(point) != shape:
+                raise CharacteriseError(f"point {point.label}: source shape differs within a job")
+        lines = self.netlist(shape) + [".control", "set wr_singlescale", "set wr_vecnames"]
         for index, point in enumerate(points):
-            values = {"cload": max(point.load, 1e-18) * 1e-12}
-            for pin, levels in point.sources.items():
-                node = self.cell.node(pin)
-                for k, (when, level) in enumerate(levels):
-                    values[f"{node}_t{k}"] = when * 1e-9
-                    values[f"{node}_v{k}"] = level
-            lines += [f"alterparam {name}={value:.9g}" for name, value in values.items()]
-            lines += ["reset", f"tran {point.step * 1e-9:.4g} {point.stop * 1e-9:.6g} 0 {point.step * 1e-9:.4g}"]
-            lines.append(f"wrdata point{index}.txt " + " ".join(probes))
+            lines += self.commands(point, index, probes)
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -138,6 +153,40 @@ class Job:
             return [spice.waveforms(folder / f"point{index}.txt") for index in range(len(points))]
         except SpiceError as error:
             raise CharacteriseError(f"{self.cell.name} at {self.where.name}: {error}") from error
+
+    # searches
+
+    def open(self, probes):
+        self.probes = probes
+        try:
+            shape = {pin: 2 for pin in self.cell.inputs}
+            self.session = spice.Session("\n".join(self.netlist(shape) + [".end"]) + "\n", self.folder)
+            self.session.command(["set wr_singlescale", "set wr_vecnames"])
+        except SpiceError as error:
+            raise CharacteriseError(f"{self.cell.name} at {self.where.name}: {error}") from error
+        return self
+
+    def trial(self, point):
+        """Waveforms of one point, run in the open session."""
+        try:
+            self.session.command(self.commands(point, self.runs, self.probes))
+            wave = spice.waveforms(self.folder / f"point{self.runs}.txt")
+            (self.folder / f"point{self.runs}.txt").unlink()
+        except SpiceError as error:
+            raise CharacteriseError(f"{self.cell.name} at {self.where.name}, {point.label}: {error}") from error
+        self.runs += 1
+        return wave
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        if self.session:
+            self.session.close()
+
+
+def shape_of(point):
+    return {pin: len(levels) for pin, levels in point.sources.items()}
 
 
 def probes_for(cell, pins):
@@ -229,14 +278,17 @@ def latch_enable_arc(cell, where):
     """GATE opens onto D = 1 with Q at 0, then onto D = 0 with Q at 1."""
     fast = ramp(FAST_SLEW)
 
+    # the quiet time before each opening edge runs at the arc's small step, so it is kept short:
+    # D moves 0.25 ns ahead of the first and 0.5 ns ahead of the second, which moved GATE to Q
+    # of ki_dicelat_1 by under 0.2 ps at typ, where 0.25 ns ahead of the second moved one entry 7 ps
     def build(length, settle):
-        first = 1.0
+        first = 0.6
         close = first + length + settle
-        second = close + 1.0
+        second = close + 0.7
         stop = second + length + settle
         sources = {
             cell.enable: pwl(1, [(0.1, fast, 0), (first, length, 1), (close, fast, 0), (second, length, 1)], where.vdd),
-            cell.data: pwl(0, [(0.4, fast, 1), (close + 0.5, fast, 0)], where.vdd),
+            cell.data: pwl(0, [(0.35, fast, 1), (close + 0.2, fast, 0)], where.vdd),
         }
         return sources, [Edge(True, True, first, close), Edge(True, False, second, stop)], stop
 
@@ -398,38 +450,13 @@ def leakage_transient(cell, where, entries, folder, stop, step):
 
 # setup, hold and pulse width of latches
 
-def constraint_points(cell, where, kind, rising, data_slew, enable_slew, separations):
-    """Points that place the data edge `separation` ns from the closing enable edge."""
-    data_length, enable_length = ramp(data_slew), ramp(enable_slew)
-    base = 2.5 + data_length + enable_length
-    points = []
-    for separation in separations:
-        old = 0 if rising else 1
-        if kind == "setup":
-            data_middle, enable_middle = base, base + separation
-        else:
-            enable_middle, data_middle = base, base + separation
-        sources = {
-            cell.enable: pwl(1, [(enable_middle - enable_length / 2, enable_length, 0)], where.vdd),
-            cell.data: pwl(old, [(data_middle - data_length / 2, data_length, 1 - old)], where.vdd),
-        }
-        stop = max(data_middle + data_length / 2, enable_middle + enable_length / 2) + CONSTRAINT_SETTLE
-        label = f"{kind} {'rise' if rising else 'fall'} data slew {data_slew} enable slew {enable_slew} at {separation:.4g}"
-        points.append(Point(label, sources, stop, 0.02))
-    return points
+def pushout_pin(cell):
+    """The pin whose edge starts the delay that setup must not push out.
 
-
-def width_points(cell, where, bit, enable_slew, widths):
-    fast = ramp(FAST_SLEW)
-    length = ramp(enable_slew)
-    points = []
-    for width in widths:
-        start = 1.0
-        enable = [(0.0, where.vdd), (0.1, where.vdd), (0.1 + fast, 0.0)] + pulse(start, width, length, 1, where.vdd)[1:]
-        sources = {cell.enable: enable, cell.data: pwl(1 - bit, [(0.5, fast, bit)], where.vdd)}
-        stop = start + width + length + CONSTRAINT_SETTLE
-        points.append(Point(f"width {bit} enable slew {enable_slew} at {width:.4g}", sources, stop, 0.02))
-    return points
+    A latch's Q follows D, so its push-out is taken on D to Q. A clocked cell's Q minus D is the
+    separation plus the clock delay, so its push-out would be taken on the clock to Q instead.
+    """
+    return cell.data if cell.kind == "latch" else cell.enable
 
 
 def final_levels(cell, wave):
@@ -443,63 +470,209 @@ def passes(cell, where, wave, bit):
     return not measure.settled(final_levels(cell, wave), stored_levels(cell, bit), where.vdd)
 
 
-def bisect(trial, low, high, steps, tries=BRACKET_TRIES):
-    """Least x in [low, high] at which trial passes, as the passing end of the last bracket.
+def settling(cell, where, wave, bit, after, before):
+    """Time from `after` until Q and every storage node stay within 10% of VDD of the stored bit's rails."""
+    time = wave["time"] * 1e9
+    inside = (time >= after) & (time <= before)
+    if not inside.any():
+        raise MeasureError(f"no samples between {after:.4g} and {before:.4g} ns")
+    latest = after
+    for node, level in stored_levels(cell, bit).items():
+        name = f"v({cell.node(node)})" if node == cell.output else f"v(xdut.{node})"
+        away = np.abs(wave[name] - level * where.vdd) > measure.SETTLED_SHARE * where.vdd
+        late = np.nonzero(away & inside)[0]
+        if late.size:
+            if late[-1] + 1 >= time.size or time[late[-1] + 1] > before:
+                raise MeasureError(f"{node} is not settled by {before:.4g} ns")
+            latest = max(latest, time[late[-1] + 1])
+    return latest - after
 
-    trial(list of x) -> list of bools, one ngspice run for each call. The bracket is widened
-    by its own width up to `tries` times when both ends pass or both fail.
+
+def trial_step(*lengths):
+    """Largest step of a constraint or width trial: a tenth of its faster edge, from 20 to 50 ps."""
+    return min(SLOW_STEP, max(CONSTRAINT_STEP, min(lengths) / 10))
+
+
+def window_for(settled):
+    """Quiet time after the last edge of a trial: a few times the slowest settling, never under 2 ns."""
+    return max(MIN_WINDOW, WINDOW_FACTOR * settled)
+
+
+def reference_point(cell, where, rising, data_slew):
+    """D changes while GATE is high and GATE falls long after, for the undisturbed delay and settling."""
+    old = 0 if rising else 1
+    data_length, fast = ramp(data_slew), ramp(FAST_SLEW)
+    close = LEAD + data_length + REFERENCE_AHEAD
+    sources = {
+        cell.enable: pwl(1, [(close, fast, 0)], where.vdd),
+        cell.data: pwl(old, [(LEAD, data_length, 1 - old)], where.vdd),
+    }
+    label = f"reference {'rise' if rising else 'fall'} data slew {data_slew}"
+    return Point(label, sources, close + fast + MIN_WINDOW, CONSTRAINT_STEP), close
+
+
+def reference(cell, where, job, rising, data_slew):
+    """(D to Q delay, settling after D) with D far ahead of the closing edge."""
+    point, close = reference_point(cell, where, rising, data_slew)
+    wave = job.trial(point)
+    bit = 1 if rising else 0
+    if not passes(cell, where, wave, bit):
+        raise CharacteriseError(f"{cell.name} at {where.name}, {point.label}: the latch did not store D")
+    time = wave["time"] * 1e9
+    start = measure.crossing(time, wave[f"v({cell.node(pushout_pin(cell))})"], measure.DELAY_LEVEL * where.vdd, rising)
+    end = measure.crossing(time, wave[f"v({cell.node(cell.output)})"], measure.DELAY_LEVEL * where.vdd, rising, start)
+    return end - start, settling(cell, where, wave, bit, start, close)
+
+
+def constraint_point(cell, where, rising, data_slew, enable_slew, separation, window):
+    """D's edge placed `separation` ns after the middle of GATE's closing edge, from the transparent DC point."""
+    old = 0 if rising else 1
+    data_length, enable_length = ramp(data_slew), ramp(enable_slew)
+    offset = LEAD - min(separation - data_length / 2, -enable_length / 2)
+    enable_middle, data_middle = offset, offset + separation
+    sources = {
+        cell.enable: pwl(1, [(enable_middle - enable_length / 2, enable_length, 0)], where.vdd),
+        cell.data: pwl(old, [(data_middle - data_length / 2, data_length, 1 - old)], where.vdd),
+    }
+    stop = max(data_middle + data_length / 2, enable_middle + enable_length / 2) + window
+    label = f"{'rise' if rising else 'fall'} data slew {data_slew} enable slew {enable_slew} at {separation:.4g}"
+    return Point(label, sources, stop, trial_step(data_length, enable_length))
+
+
+def classify(cell, where, wave, rising, delay):
+    """CAPTURED, KEPT or MIXED from the final levels, with a capture pushed out more than 20% counted as MIXED."""
+    new = 1 if rising else 0
+    levels = final_levels(cell, wave)
+    if not measure.settled(levels, stored_levels(cell, new), where.vdd):
+        time = wave["time"] * 1e9
+        start = measure.crossing(time, wave[f"v({cell.node(pushout_pin(cell))})"], measure.DELAY_LEVEL * where.vdd, rising)
+        end = measure.crossing(time, wave[f"v({cell.node(cell.output)})"], measure.DELAY_LEVEL * where.vdd, rising, start)
+        return CAPTURED if end - start <= PUSHOUT * delay else MIXED
+    if not measure.settled(levels, stored_levels(cell, 1 - new), where.vdd):
+        return KEPT
+    return MIXED
+
+
+def boundaries(trial, low, high, steps, tries=BRACKET_TRIES):
+    """(latest separation that captures, earliest that keeps), each to (high - low) / 2**steps.
+
+    trial(x) runs once and returns CAPTURED, MIXED or KEPT. Captures come before keeps, so a
+    run serves both boundaries until one lands between them. The bracket is moved out by its
+    own width up to `tries` times where an end does not hold.
     """
+    resolution = (high - low) / 2**steps
+    width = high - low
     for _ in range(tries + 1):
-        low_passes, high_passes = trial([low, high])
-        if not low_passes and high_passes:
+        if trial(low) == CAPTURED:
             break
-        width = high - low
-        if low_passes:
-            low, high = low - width, low
-        else:
-            low, high = high, high + width
+        low -= width
     else:
-        raise CharacteriseError(f"no pass and fail bracket found down to {low:.4g} or up to {high:.4g}")
+        raise CharacteriseError(f"no capture found down to {low + width:.4g} ns")
+    for _ in range(tries + 1):
+        if trial(high) == KEPT:
+            break
+        high += width
+    else:
+        raise CharacteriseError(f"D not kept out up to {high - width:.4g} ns")
+    capture, keep = [low, high], [low, high]
+    for _ in range(4 * steps + 8):
+        wide = [bracket for bracket in (capture, keep) if bracket[1] - bracket[0] > resolution]
+        if not wide:
+            return capture[0], keep[1]
+        bracket = max(wide, key=lambda bracket: bracket[1] - bracket[0])
+        middle = (bracket[0] + bracket[1]) / 2
+        # a run inside either bracket lies after every capture and before every keep found so far
+        found = trial(middle)
+        if found == CAPTURED:
+            capture[0] = middle
+            keep[0] = max(keep[0], middle)
+        elif found == KEPT:
+            keep[1] = middle
+            capture[1] = min(capture[1], middle)
+        else:
+            capture[1] = min(capture[1], middle)
+            keep[0] = max(keep[0], middle)
+    raise CharacteriseError("the boundaries did not close within the step count")
+
+
+def constraint_job(cell, where, folder, rising, slews=CONSTRAINT_SLEWS):
+    """Setup and hold of one D edge at every point of the slew grid, in one ngspice session."""
+    setup = [[0.0] * len(slews) for _ in slews]
+    hold = [[0.0] * len(slews) for _ in slews]
+    side = "rise" if rising else "fall"
+    with Job(cell, where, folder).open(probes_for(cell, cell.inputs)) as job:
+        try:
+            references = {slew: reference(cell, where, job, rising, slew) for slew in sorted({FAST_SLEW, *slews})}
+        except MeasureError as error:
+            fail(cell, where, f"{side} reference", error)
+        # settling is taken from D's fastest edge, since a slow ramp adds its own length
+        window = window_for(references[FAST_SLEW][1])
+        previous = None
+        for i, data_slew in enumerate(slews):
+            delay = references[data_slew][0]
+            for j, enable_slew in enumerate(slews):
+
+                def trial(separation):
+                    point = constraint_point(cell, where, rising, data_slew, enable_slew, separation, window)
+                    return classify(cell, where, job.trial(point), rising, delay)
+
+                if previous is None:
+                    low, high, steps = *FIRST_BRACKET, FIRST_STEPS
+                else:
+                    (capture, keep), (di, dj) = previous
+                    half = 0.1 + 0.25 * (abs(slews[i] - slews[di]) + abs(slews[j] - slews[dj]))
+                    low, high, steps = min(capture, keep) - half, max(capture, keep) + half, CONSTRAINT_STEPS
+                try:
+                    capture, keep = boundaries(trial, low, high, steps)
+                except (CharacteriseError, MeasureError) as error:
+                    fail(cell, where, f"setup and hold {side} at data slew {data_slew}, enable slew {enable_slew}", error)
+                setup[i][j], hold[i][j] = -capture, keep
+                previous = ((capture, keep), (i, j))
+            previous = ((-setup[i][0], hold[i][0]), (i, 0))
+        runs = job.runs
+    return {
+        "side": side,
+        "setup": setup,
+        "hold": hold,
+        "window": window,
+        "reference": {str(slew): references[slew][0] for slew in slews},
+        "settling": references[FAST_SLEW][1],
+        "runs": runs,
+    }
+
+
+def width_point(cell, where, bit, enable_slew, width, window):
+    fast = ramp(FAST_SLEW)
+    length = ramp(enable_slew)
+    start = WIDTH_START
+    enable = [(0.0, where.vdd), (LEAD, where.vdd), (LEAD + fast, 0.0)] + pulse(start, width, length, 1, where.vdd)[1:]
+    sources = {cell.enable: enable, cell.data: pwl(1 - bit, [(LEAD + fast + 0.1, fast, bit)], where.vdd)}
+    stop = start + width + length + window
+    return Point(f"width {bit} enable slew {enable_slew} at {width:.4g}", sources, stop, trial_step(length))
+
+
+def upward(trial, floor, steps, tries=BRACKET_TRIES):
+    """Least width from `floor` up at which trial passes, as the passing end of the last bracket.
+
+    The floor is tried first and is the result when it passes; the search never goes below it.
+    """
+    if trial(floor):
+        return floor
+    span = max(floor, WIDTH_SPAN)
+    for _ in range(tries + 1):
+        if trial(floor + span):
+            break
+        span *= 2
+    else:
+        raise CharacteriseError(f"no pass up to {floor + span / 2:.4g} ns")
+    low, high = floor, floor + span
     for _ in range(steps):
         middle = (low + high) / 2
-        if trial([middle])[0]:
+        if trial(middle):
             high = middle
         else:
             low = middle
     return high
-
-
-def constraint_job(cell, where, folder, kind, rising, slews=CONSTRAINT_SLEWS):
-    job = Job(cell, where, folder)
-    stored = 1 if rising else 0
-    expected = stored if kind == "setup" else 1 - stored
-    table = [[0.0] * len(slews) for _ in slews]
-    rounds = 0
-    previous = None
-    for i, data_slew in enumerate(slews):
-        for j, enable_slew in enumerate(slews):
-
-            def trial(separations):
-                nonlocal rounds
-                rounds += 1
-                points = constraint_points(cell, where, kind, rising, data_slew, enable_slew, separations)
-                waves = job.simulate(points, probes_for(cell, cell.inputs), f"round{rounds}")
-                return [passes(cell, where, wave, expected) for wave in waves]
-
-            if previous is None:
-                low, high, steps = *FIRST_BRACKET, FIRST_STEPS
-            else:
-                neighbour, (di, dj) = previous
-                half = 0.1 + 0.25 * (abs(slews[i] - slews[di]) + abs(slews[j] - slews[dj]))
-                low, high, steps = neighbour - half, neighbour + half, CONSTRAINT_STEPS
-            try:
-                table[i][j] = bisect(trial, low, high, steps)
-            except (CharacteriseError, MeasureError) as error:
-                fail(cell, where, f"{kind} {'rise' if rising else 'fall'} at data slew {data_slew}, enable slew {enable_slew}", error)
-            previous = (table[i][j], (i, j))
-        previous = (table[i][0], (i, 0))
-    name = f"{kind}_falling"
-    return {"constraint": name, "side": "rise" if rising else "fall", "table": table, "runs": job.runs}
 
 
 def widest(found):
@@ -510,27 +683,28 @@ def widest(found):
 
 
 def width_job(cell, where, folder, slews=WIDTH_SLEWS):
-    job = Job(cell, where, folder)
+    """Least GATE pulse on each slew that writes both values, with pulses that always reach the rail."""
     widths = []
-    rounds = 0
-    for enable_slew in slews:
-        found = {}
-        for bit in (1, 0):
+    with Job(cell, where, folder).open(probes_for(cell, cell.inputs)) as job:
+        try:
+            settled = max(reference(cell, where, job, rising, FAST_SLEW)[1] for rising in (True, False))
+        except MeasureError as error:
+            fail(cell, where, "width reference", error)
+        window = window_for(settled)
+        for enable_slew in slews:
+            found = {}
+            for bit in (1, 0):
 
-            def trial(values):
-                nonlocal rounds
-                rounds += 1
-                points = width_points(cell, where, bit, enable_slew, values)
-                waves = job.simulate(points, probes_for(cell, cell.inputs), f"round{rounds}")
-                return [passes(cell, where, wave, bit) for wave in waves]
+                def trial(width):
+                    return passes(cell, where, job.trial(width_point(cell, where, bit, enable_slew, width, window)), bit)
 
-            low, high = WIDTH_BRACKET
-            try:
-                found[bit] = bisect(trial, low, high + ramp(enable_slew), FIRST_STEPS)
-            except (CharacteriseError, MeasureError) as error:
-                fail(cell, where, f"pulse width storing {bit} at enable slew {enable_slew}", error)
-        widths.append(widest(found))
-    return {"width": widths, "runs": job.runs}
+                try:
+                    found[bit] = upward(trial, ramp(enable_slew), WIDTH_STEPS)
+                except (CharacteriseError, MeasureError) as error:
+                    fail(cell, where, f"pulse width storing {bit} at enable slew {enable_slew}", error)
+            widths.append(widest(found))
+        runs = job.runs
+    return {"width": widths, "window": window, "settling": settled, "runs": runs}
 
 
 # agreement with the kit's own tables for sg13g2_dlhq_1
@@ -554,10 +728,9 @@ def jobs(cell, where, folder):
     found = [(f"arc {pin}", lambda pin=pin: arc_job(cell, where, folder / f"arc_{pin}", pin)) for pin in cell.inputs]
     found.append(("leakage", lambda: leakage_job(cell, where, folder / "leakage")))
     if cell.kind == "latch":
-        for kind in ("setup", "hold"):
-            for rising in (True, False):
-                name = f"{kind}_{'rise' if rising else 'fall'}"
-                found.append((name, lambda kind=kind, rising=rising, name=name: constraint_job(cell, where, folder / name, kind, rising)))
+        for rising in (True, False):
+            name = f"constraint_{'rise' if rising else 'fall'}"
+            found.append((name, lambda rising=rising, name=name: constraint_job(cell, where, folder / name, rising)))
         found.append(("width", lambda: width_job(cell, where, folder / "width")))
     return found
 
@@ -600,14 +773,14 @@ def record(cell, where, results):
     if cell.kind == "latch":
         found["latch"] = {"data": cell.data, "enable": cell.enable}
         found["constraint_index"] = list(CONSTRAINT_SLEWS)
-        constraints = {}
+        constraints = {
+            kind: {"pin": cell.data, "related": cell.enable, "timing_type": f"{kind}_falling"} for kind in ("setup", "hold")
+        }
         for result in results:
-            if "constraint" in result:
-                entry = constraints.setdefault(
-                    result["constraint"], {"pin": cell.data, "related": cell.enable, "timing_type": result["constraint"]}
-                )
-                entry[result["side"]] = result["table"]
-        found["constraints"] = [constraints[name] for name in ("setup_falling", "hold_falling")]
+            if "setup" in result:
+                for kind in ("setup", "hold"):
+                    constraints[kind][result["side"]] = result[kind]
+        found["constraints"] = [constraints["setup"], constraints["hold"]]
         width = next(result["width"] for result in results if "width" in result)
         found["pulse_width"] = {"pin": cell.enable, "index": list(WIDTH_SLEWS), "high": width}
     return found
@@ -629,10 +802,13 @@ def characterise(cells, corners, folder, workers=None):
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
         outcomes = list(pool.map(timed, tasks))
     records, usage = {}, {}
-    for (cell, where, _, _), (result, seconds) in zip(tasks, outcomes):
+    for (cell, where, name, _), (result, seconds) in zip(tasks, outcomes):
         records.setdefault((cell.name, where.name), (cell, where, []))[2].append(result)
-        runs, total = usage.get((cell.name, where.name), (0, 0.0))
-        usage[(cell.name, where.name)] = (runs + result["runs"], total + seconds)
+        found = usage.setdefault((cell.name, where.name), {"runs": 0, "seconds": 0.0, "jobs": {}, "settling": 0.0})
+        found["runs"] += result["runs"]
+        found["seconds"] += seconds
+        found["jobs"][name] = seconds
+        found["settling"] = max(found["settling"], result.get("settling", 0.0))
     built = {key: record(cell, where, results) for key, (cell, where, results) in records.items()}
     return built, usage
 
@@ -666,8 +842,11 @@ def main(argv=None):
         path = Path(arguments.output) / corner / f"{cell}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(found, indent=1) + "\n")
-        runs, seconds = usage[(cell, corner)]
-        print(f"characterised {cell} at {corner}: {runs} runs, {seconds:.1f} s of ngspice jobs")
+        found = usage[(cell, corner)]
+        jobs = ", ".join(f"{name} {seconds:.1f} s" for name, seconds in found["jobs"].items())
+        print(f"characterised {cell} at {corner}: {found['runs']} runs, {found['seconds']:.1f} s of ngspice jobs ({jobs})")
+        if found["settling"]:
+            print(f"  slowest storage node settled {found['settling']:.3f} ns after D, window {window_for(found['settling']):.2f} ns")
     print(f"characterisation took {time.monotonic() - started:.1f} s on {os.cpu_count()} workers")
     return 0
 

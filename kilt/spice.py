@@ -17,6 +17,7 @@ DIODE_CORNERS = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}
 # the lines signoff writes into .spiceinit and ahead of every deck
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
+FAILED = re.compile(r"^\s*(Error|Fatal)|doAnalyses: TRAN|Timestep too small|simulation\(s\) aborted", re.M)
 
 
 class SpiceError(Exception):
@@ -109,13 +110,80 @@ def run(deck, folder):
         ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL
     )
     (folder / "run.out").write_text(result.stdout + result.stderr)
-    failed = result.returncode != 0 or re.search(
-        r"^\s*(Error|Fatal)|doAnalyses: TRAN|Timestep too small|simulation\(s\) aborted", result.stdout + result.stderr, re.M
-    )
+    failed = result.returncode != 0 or FAILED.search(result.stdout + result.stderr)
     if failed:
         tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-8:])
         raise SpiceError(f"ngspice failed in {folder} (exit {result.returncode}):\n{tail}")
     return result.stdout
+
+
+class Session:
+    """One ngspice process in pipe mode, which takes control-language commands one batch at a time."""
+
+    def __init__(self, deck, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(spiceinit())
+        (self.folder / "run.sp").write_text(deck)
+        self.log = []
+        self.batches = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", "run.sp"],
+            cwd=self.folder,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+        )
+        self.command([])
+
+    def command(self, lines):
+        """What ngspice printed for the lines; SpiceError where it failed or stopped."""
+        self.batches += 1
+        marker = f"kilt_batch_{self.batches}_done"
+        try:
+            self.process.stdin.write("\n".join(list(lines) + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError) as error:
+            raise self.failure(f"ngspice stopped taking commands ({error})") from error
+        found = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise self.failure("ngspice ended before the commands did", found)
+            if line.strip() == marker:
+                break
+            found.append(line)
+        text = "".join(found)
+        self.log.append(text)
+        if FAILED.search(text):
+            raise self.failure("ngspice failed", found)
+        return text
+
+    def failure(self, reason, lines=()):
+        self.close()
+        tail = "".join(list(lines)[-8:]).strip()
+        return SpiceError(f"{reason} in {self.folder}:\n{tail}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, OSError):
+                pass
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        (self.folder / "run.out").write_text("".join(self.log))
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
 
 
 def printed(text):

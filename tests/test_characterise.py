@@ -210,12 +210,9 @@ def one_point(cell, folder):
         calls[related] = lambda related=related: characterise.arc_job(
             cell, TYP, folder / related, related, slews=(0.0966,), loads=(0.0234,)
         )
-    for kind in ("setup", "hold"):
-        for rising in (True, False):
-            name = f"{kind}_{'rise' if rising else 'fall'}"
-            calls[name] = lambda kind=kind, rising=rising, name=name: characterise.constraint_job(
-                cell, TYP, folder / name, kind, rising, slews=(0.0186,)
-            )
+    for rising in (True, False):
+        side = "rise" if rising else "fall"
+        calls[side] = lambda rising=rising, side=side: characterise.constraint_job(cell, TYP, folder / side, rising, slews=(0.0186,))
     with ThreadPoolExecutor() as pool:
         return dict(zip(calls, pool.map(lambda call: call(), calls.values())))
 
@@ -230,7 +227,7 @@ def differences(cell, found, reference, agrees):
                 misses.append(f"{related} {table}: {ours:.4f} against {theirs:.4f}")
     for kind in ("setup", "hold"):
         for side in ("rise", "fall"):
-            ours = found[f"{kind}_{side}"]["table"][0][0]
+            ours = found[side][kind][0][0]
             theirs = liberty_value(liberty_table(reference, "D", "GATE", f"{kind}_falling", f"{side}_constraint"), 0.0186, 0.0186)
             if not agrees(ours, theirs, True):
                 misses.append(f"{kind} {side}: {ours:.4f} against {theirs:.4f}")

@@ -25,7 +25,7 @@ The bench isst_hysteresis sweeps A and B together up and then down at the DC ope
 | slow | 0.633 | 0.339 | 293.8 |
 | hot | 0.670 | 0.456 | 214.8 |
 
-ki_dicelat_1 stores D on four nodes. x1 and x3 hold D and x2 and x4 its complement, and each node is driven by a PMOS gated from the node before it and an NMOS gated from the node after it, so a single upset node is restored by the two nodes it does not drive. While GATE is high, four transmission gates write the buffered D (d_bb) into x1 and x3 and its complement (d_b) into x2 and x4. GATE is buffered inside the cell (gate_b and gate_bb), so these two nets are the control nodes whose strikes the study reports apart. Q is an inverter on x2. The core devices are 0.30 um wide and the transmission gates and D buffers 0.64 um (NMOS) and 1.12 um (PMOS), because with weaker writers the operating point in transparent mode can keep the old value against the transmission gates. The setup, hold and pulse-width searches pass only when Q and all four storage nodes are within 10% of VDD of their new rails 20 ns after GATE falls. The layout routes x3 and x4 on GatPoly along the top of the cell, and its wire resistance is not extracted (`signoff` extracts capacitance only for these cells).
+ki_dicelat_1 stores D on four nodes. x1 and x3 hold D and x2 and x4 its complement, and each node is driven by a PMOS gated from the node before it and an NMOS gated from the node after it, so a single upset node is restored by the two nodes it does not drive. While GATE is high, four transmission gates write the buffered D (d_bb) into x1 and x3 and its complement (d_b) into x2 and x4. GATE is buffered inside the cell (gate_b and gate_bb), so these two nets are the control nodes whose strikes the study reports apart. Q is an inverter on x2. The core devices are 0.30 um wide and the transmission gates and D buffers 0.64 um (NMOS) and 1.12 um (PMOS), because with weaker writers the operating point in transparent mode can keep the old value against the transmission gates. The setup, hold and pulse-width searches judge Q and all four storage nodes at the end of each run. The layout routes x3 and x4 on GatPoly along the top of the cell, and its wire resistance is not extracted (`signoff` extracts capacitance only for these cells).
 
 The fault dice_d_gate_swap of signoff/kilt.toml exchanges D and GATE in the schematic and the layout of a copy, so LVS still matches, and the logic check must then fail. Its build is `make layout` alone, because a characterisation of the swapped latch would fail and count as no catch.
 
@@ -52,13 +52,13 @@ The fault matrix_dropped_interlock gives the C-element that drives b1 the input 
 
 ### Beside sg13g2_dlhq_1
 
-Delays are at 0.0966 ns input slew and 0.0234 pF, and setup and hold at 0.0186 ns on D and GATE. The sg13g2_dlhq_1 figures at typ are the kit's own typ Liberty (sg13g2_stdcell_typ_1p20V_25C). The kit has no Liberty at 1.20 V and 125 C, so the hot leakage of sg13g2_dlhq_1 comes from `python -m kilt.characterise sg13g2_dlhq_1 --corner hot --corner typ --descriptions tests/cases --no-area`, run once on its extracted netlist, which gave 334.2 pW mean and 383.0 pW worst at typ against the kit's 368.5 pW and 417.2 pW. The ki_dicelat_1 figures are from lib/ at commit 4583ba4. Leakage is the power from every source at the DC operating point.
+Delays are at 0.0966 ns input slew and 0.0234 pF, and setup and hold at 0.0186 ns on D and GATE. The sg13g2_dlhq_1 figures at typ are the kit's own typ Liberty (sg13g2_stdcell_typ_1p20V_25C). The kit has no Liberty at 1.20 V and 125 C, so the hot leakage of sg13g2_dlhq_1 comes from `python -m kilt.characterise sg13g2_dlhq_1 --corner hot --corner typ --descriptions tests/cases --no-area`, run once on its extracted netlist, which gave 334.2 pW mean and 383.0 pW worst at typ against the kit's 368.5 pW and 417.2 pW. The ki_dicelat_1 figures are from lib/ at commit 4583ba4, but for setup with D falling, which is from lib/ at commit LIBCOMMIT after setup took the 20% push-out of D to Q. Leakage is the power from every source at the DC operating point.
 
 | Figure | ki_dicelat_1 | sg13g2_dlhq_1 |
 |---|---|---|
 | Area (um2) | 47.17 | 30.84 |
 | D to Q, rise and fall (ns) | 0.271, 0.430 | 0.277, 0.246 |
-| Setup, D rising and falling (ns) | 0.086, 0.234 | 0.103, 0.046 |
+| Setup, D rising and falling (ns) | 0.086, 0.248 | 0.103, 0.046 |
 | Hold, D rising and falling (ns) | -0.084, -0.232 | -0.095, -0.037 |
 | Leakage at typ, mean and worst state (pW) | 423.3, 557.9 | 368.5, 417.2 |
 | Leakage at hot, mean and worst state (pW) | 18,820, 28,172 | 13,164, 16,063 |
@@ -73,12 +73,14 @@ kilt/characterise.py simulates the netlist that `signoff extract` writes, with t
 | Internal energy | supply energy of each edge, less leakage and, on a rising output, the load's CV2 | as delay |
 | Pin capacitance | charge drawn from the input source over a full swing | at 0.0966 ns and 0.0234 pF |
 | Leakage | power from every source at the DC operating point of each stable state, seeded with the node voltages at the end of the transient that wrote it | every stable state |
-| Setup and hold | bisection of the data edge against GATE falling, 10 steps at the first grid point and 6 steps bracketed from the neighbouring one | 3 by 3 slews (0.0186, 0.51636, 2.5074 ns) |
-| Minimum pulse width | bisection, 10 steps, for both stored values | the kit's 4 GATE slews |
+| Setup and hold | one search for each D edge, classing each run as captured, mixed or kept, 10 halvings at the first grid point and 6 in a bracket from the neighbouring one | 3 by 3 slews (0.0186, 0.51636, 2.5074 ns) |
+| Minimum pulse width | one run at a full GATE ramp (slew / 0.6) for each stored value, and where one fails, 6 halvings upward from it | the kit's 4 GATE slews |
 
-A constraint or pulse-width trial passes only when Q and every storage node are within 10% of VDD of their new rail 20 ns after the GATE edge. A C-element's arcs carry a `when` on the other input, with rise and fall in separate timing groups, because Y rises only with the other input high and falls only with it low. Leakage agrees with a 20 us transient of the same state, and a transient read 20 ns after the change is several times too high (tests/test_characterise.py on sg13g2_dlhq_1). The unit tests run the latch path at one grid point on sg13g2_dlhq_1, against the kit's typ Liberty, and on ki_dicelat_1, against its own committed Liberty.
+The constraints follow the definitions of the kit's tables for sg13g2_dlhq_1. A run captures D when Q and every storage node end within 10% of VDD of the new rails and the D to Q delay is at most 20% longer than with D far ahead, keeps the old value when they all end at the old rails, and is mixed otherwise. Setup is the latest separation that captures and hold the earliest that keeps, so setup is the later of the functional boundary and the 20% push-out, and hold is functional. The delay with D far ahead is measured at each D slew in the same ngspice session, because the arc tables use other loads. A latch's push-out is taken on D to Q; a clocked cell's would be taken on its clock to Q, since its Q minus D is the separation plus the clock delay. Pulses always reach the rail, so no width is shorter than one ramp, and the pulse builder refuses one that is.
 
-Each ngspice process runs one arc, one set of leakage states or one constraint search of one cell and corner, loops over its points with `alterparam`, `reset` and `tran`, and has its own folder under build/char/runs with a .spiceinit that sets one thread. The processes are spread over `nproc` workers, and the run counts and times are in doc/ci_budget.rst.
+Every constraint and width run starts 0.3 ns before its first edge from the DC point of the transparent latch and ends a settle window after its last edge. The window is three times the slowest settling of Q and the storage nodes after a D edge, measured on the cell at the start of each search, and never less than 2 ns. The largest time step is a tenth of the faster edge of the run, between 20 and 50 ps. A C-element's arcs carry a `when` on the other input, with rise and fall in separate timing groups, because Y rises only with the other input high and falls only with it low. Leakage agrees with a 20 us transient of the same state, and a transient read 20 ns after the change is several times too high (tests/test_characterise.py on sg13g2_dlhq_1). The unit tests run the latch path at one grid point on sg13g2_dlhq_1 and on ki_dicelat_1, against the kit's typ Liberty and the committed Liberty, and tests/test_kit_constraints.py runs the searches of sg13g2_dlhq_1 over the kit's whole constraint and width grid against the kit's typ Liberty.
+
+Each arc or set of leakage states is one ngspice process that loops over its points, changing the sources and the load in place with `alter` before each `tran`. Each constraint search (both D edges of a cell at one corner run as two) and each width search keeps one ngspice process open in pipe mode and decides its next run from the last one, so no round starts a process or reads the circuit again. Every process has its own folder under build/char/runs with a .spiceinit that sets one thread. The processes are spread over `nproc` workers, and the run counts and times are in doc/ci_budget.rst.
 
 ## Switch-level analysis
 
