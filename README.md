@@ -52,7 +52,7 @@ The fault matrix_dropped_interlock gives the C-element that drives b1 the input 
 
 ### Beside sg13g2_dlhq_1
 
-Delays are at 0.0966 ns input slew and 0.0234 pF, and setup and hold at 0.0186 ns on D and GATE. The sg13g2_dlhq_1 figures at typ are the kit's own typ Liberty (sg13g2_stdcell_typ_1p20V_25C). The kit has no Liberty at 1.20 V and 125 C, so the hot leakage of sg13g2_dlhq_1 comes from `python -m kilt.characterise sg13g2_dlhq_1 --corner hot --corner typ --descriptions tests/cases --no-area`, run once on its extracted netlist, which gave 334.2 pW mean and 383.0 pW worst at typ against the kit's 368.5 pW and 417.2 pW. The ki_dicelat_1 figures are from lib/ at commit 4583ba4, but for setup with D falling, which is from lib/ at commit LIBCOMMIT after setup took the 20% push-out of D to Q. Leakage is the power from every source at the DC operating point.
+Delays are at 0.0966 ns input slew and 0.0234 pF, and setup and hold at 0.0186 ns on D and GATE. The sg13g2_dlhq_1 figures at typ are the kit's own typ Liberty (sg13g2_stdcell_typ_1p20V_25C). The kit has no Liberty at 1.20 V and 125 C, so the hot leakage of sg13g2_dlhq_1 comes from `python -m kilt.characterise sg13g2_dlhq_1 --corner hot --corner typ --descriptions tests/cases --no-area`, run once on its extracted netlist, which gave 334.2 pW mean and 383.0 pW worst at typ against the kit's 368.5 pW and 417.2 pW. The ki_dicelat_1 figures are from lib/ at commit 4583ba4, but for setup with D falling, which is from lib/ at commit 2a727e0 after setup took the 20% push-out of D to Q. Leakage is the power from every source at the DC operating point.
 
 | Figure | ki_dicelat_1 | sg13g2_dlhq_1 |
 |---|---|---|
