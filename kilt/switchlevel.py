@@ -40,6 +40,23 @@ class Device:
     weak: bool
 
 
+class Sets:
+    """Disjoint sets of hashable items; a join puts the first item's set under the second's root."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, item):
+        while self.parent.get(item, item) != item:
+            item = self.parent[item]
+        return item
+
+    def join(self, first, second):
+        first, second = self.find(first), self.find(second)
+        if first != second:
+            self.parent[first] = second
+
+
 # netlist
 
 def si_value(text):
@@ -161,20 +178,13 @@ def read_netlist(path, cell):
 
 
 def merge_joins(devices, joins, ports):
-    parent = {}
-
-    def find(net):
-        while parent.get(net, net) != net:
-            net = parent[net]
-        return net
-
+    sets = Sets()
     for first, second in joins:
-        first, second = find(first), find(second)
-        if first != second:
-            # a port keeps its name
-            if second in ports:
-                first, second = second, first
-            parent[second] = first
+        # a port keeps its name
+        if sets.find(first) in ports:
+            first, second = second, first
+        sets.join(first, second)
+    find = sets.find
     return [Device(d.name, d.kind, find(d.drain), find(d.gate), find(d.source), d.weak) for d in devices]
 
 
@@ -229,22 +239,15 @@ class Network:
         return self.names[net]
 
     def channel_components(self):
-        parent = list(range(len(self.names)))
-
-        def find(net):
-            while parent[net] != net:
-                parent[net] = parent[parent[net]]
-                net = parent[net]
-            return net
-
+        sets = Sets()
         for drain, source, _, _, _ in self.edges:
             if drain not in self.sources and source not in self.sources:
-                parent[find(drain)] = find(source)
+                sets.join(drain, source)
         groups = {}
         for drain, source, _, _, _ in self.edges:
             for net in (drain, source):
                 if net not in self.sources:
-                    groups.setdefault(find(net), set()).add(net)
+                    groups.setdefault(sets.find(net), set()).add(net)
         components = []
         for root in sorted(groups):
             nets = sorted(groups[root])
@@ -350,16 +353,11 @@ class Network:
     def share(self, floating, definite, possible, values):
         """Floating nets keep their charge; nets joined while floating share it."""
         members = set(floating)
-        parent = {net: net for net in floating}
-
-        def find(net):
-            while parent[net] != net:
-                net = parent[net]
-            return net
-
+        sets = Sets()
+        find = sets.find
         for drain, source, _, _ in definite:
             if drain in members and source in members:
-                parent[find(drain)] = find(source)
+                sets.join(drain, source)
         groups = {}
         for net in floating:
             groups.setdefault(find(net), []).append(net)
@@ -448,20 +446,12 @@ class Network:
 
     def groups(self, values):
         """{net: group} of non-source nets joined by devices that conduct."""
-        parent = {}
-
-        def find(net):
-            while parent.get(net, net) != net:
-                net = parent[net]
-            return net
-
+        sets = Sets()
         for drain, source, gate, kind, _ in self.edges:
             if values[gate] == (1 if kind == "n" else 0) and drain not in self.sources and source not in self.sources:
-                first, second = find(drain), find(source)
-                if first != second:
-                    parent[first] = second
+                sets.join(drain, source)
         nets = {net for edge in self.edges for net in edge[:2] if net not in self.sources}
-        return {net: find(net) for net in nets}
+        return {net: sets.find(net) for net in nets}
 
     def looped(self, values):
         """Non-source nets whose conducting group lies on a feedback loop."""
@@ -748,24 +738,16 @@ class Analysis:
     def parts(self, kept):
         """[(nets, device numbers)] joined by the kept devices, sources apart."""
         network = self.network
-        parent = {}
-
-        def find(net):
-            while parent.get(net, net) != net:
-                net = parent[net]
-            return net
-
+        sets = Sets()
         for number in kept:
             drain, source = network.edges[number][:2]
             if drain not in network.sources and source not in network.sources:
-                first, second = find(drain), find(source)
-                if first != second:
-                    parent[first] = second
+                sets.join(drain, source)
         found = {}
         for number in kept:
             for net in network.edges[number][:2]:
                 if net not in network.sources:
-                    nets, devices = found.setdefault(find(net), (set(), set()))
+                    nets, devices = found.setdefault(sets.find(net), (set(), set()))
                     nets.add(net)
                     devices.add(number)
         return [(sorted(nets), sorted(devices)) for _, (nets, devices) in sorted(found.items())]
@@ -784,7 +766,7 @@ class Analysis:
         return False
 
 
-def figures(analysis, pairs=True):
+def figures(analysis):
     """[(name, value)] that the bench prints, with the lines naming each miss."""
     lines = []
     paths, cases = analysis.static_paths()
@@ -805,10 +787,8 @@ def figures(analysis, pairs=True):
             lines.append(f"storage upset of {analysis.label(nets)} holding {stored}: {found}")
     control = analysis.control
     single = analysis.upsets([(net,) for net in control], opposite_only=True)
-    double = []
-    if pairs:
-        double = [tuple(nets) for nets in itertools.combinations(control, 2)]
-        double += [(first, second) for first in control for second in storage]
+    double = [tuple(nets) for nets in itertools.combinations(control, 2)]
+    double += [(first, second) for first in control for second in storage]
     paired = analysis.upsets(double, opposite_only=True)
     for (nets, stored), found in sorted({**single, **paired}.items()):
         if found != "recovered":

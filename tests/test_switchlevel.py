@@ -246,3 +246,14 @@ def test_bench_exit_status(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "unrecovered = 0\n" in out and "control_unrecovered = 0\n" in out
 
+
+
+def test_resistor_pieces_are_one_net(tmp_path):
+    text = (CASES / "floating_pair.spice").read_text()
+    text = text.replace("X2 qb q VSS", "X2 qb q__1 VSS").replace(".ends floating_pair", "R0 q__1 q 12.5\n.ends floating_pair")
+    path = tmp_path / "pieces.spice"
+    path.write_text(text)
+    _, devices = read_netlist(path, "floating_pair")
+    assert {device.gate for device in devices} == {"qb", "q", "a", "f"}
+    _, whole = read_netlist(CASES / "floating_pair.spice", "floating_pair")
+    assert sorted(devices, key=lambda device: device.name) == sorted(whole, key=lambda device: device.name)
