@@ -459,6 +459,15 @@ def pushout_pin(cell):
     return cell.data if cell.kind == "latch" else cell.enable
 
 
+def pushout_delay(cell, where, wave, rising):
+    """(delay to Q's crossing, time of the crossing that starts it), both at 50% of VDD."""
+    time = wave["time"] * 1e9
+    level = measure.DELAY_LEVEL * where.vdd
+    start = measure.crossing(time, wave[f"v({cell.node(pushout_pin(cell))})"], level, rising)
+    end = measure.crossing(time, wave[f"v({cell.node(cell.output)})"], level, rising, start)
+    return end - start, start
+
+
 def final_levels(cell, wave):
     levels = {cell.output: float(wave[f"v({cell.node(cell.output)})"][-1])}
     for node in cell.storage:
@@ -518,10 +527,8 @@ def reference(cell, where, job, rising, data_slew):
     bit = 1 if rising else 0
     if not passes(cell, where, wave, bit):
         raise CharacteriseError(f"{cell.name} at {where.name}, {point.label}: the latch did not store D")
-    time = wave["time"] * 1e9
-    start = measure.crossing(time, wave[f"v({cell.node(pushout_pin(cell))})"], measure.DELAY_LEVEL * where.vdd, rising)
-    end = measure.crossing(time, wave[f"v({cell.node(cell.output)})"], measure.DELAY_LEVEL * where.vdd, rising, start)
-    return end - start, settling(cell, where, wave, bit, start, close)
+    delay, start = pushout_delay(cell, where, wave, rising)
+    return delay, settling(cell, where, wave, bit, start, close)
 
 
 def constraint_point(cell, where, rising, data_slew, enable_slew, separation, window):
@@ -544,10 +551,7 @@ def classify(cell, where, wave, rising, delay):
     new = 1 if rising else 0
     levels = final_levels(cell, wave)
     if not measure.settled(levels, stored_levels(cell, new), where.vdd):
-        time = wave["time"] * 1e9
-        start = measure.crossing(time, wave[f"v({cell.node(pushout_pin(cell))})"], measure.DELAY_LEVEL * where.vdd, rising)
-        end = measure.crossing(time, wave[f"v({cell.node(cell.output)})"], measure.DELAY_LEVEL * where.vdd, rising, start)
-        return CAPTURED if end - start <= PUSHOUT * delay else MIXED
+        return CAPTURED if pushout_delay(cell, where, wave, rising)[0] <= PUSHOUT * delay else MIXED
     if not measure.settled(levels, stored_levels(cell, 1 - new), where.vdd):
         return KEPT
     return MIXED
