@@ -6,9 +6,37 @@ CI must end within 60 minutes, and the ngspice job time of a whole run, the char
 Steps of CI
 -----------
 
-The run was ``bash .ci/run`` with ``CI=true`` and an empty HOME, on a clean clone of commit CI_COMMIT on an 8-core machine.
+The run was ``bash .ci/run`` with ``CI=true`` and an empty HOME, on a clean clone of commit 51e25bc on an 8-core machine, with nothing else running.
 
-CI_STEPS
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time (s)
+   * - Debian packages
+     - 2
+   * - Python environment
+     - 36
+   * - Layout
+     - 13
+   * - LEF
+     - 1
+   * - Extraction
+     - 2
+   * - Unit tests (196)
+     - 97
+   * - Characterisation and Liberty (``make lib``)
+     - 49
+   * - Verilog
+     - 3
+   * - Routed block (``make block``)
+     - 74
+   * - ``signoff run``
+     - 43
+   * - Total
+     - 320
+
+In that run the characterisation took 48.6 s of wall time on 8 workers, and ki_dicelat_1 took 76.3 s (typ), 86.3 s (slow) and 69.1 s (hot) of ngspice job time, against 598.7 s, 588.6 s and 605.4 s in the CI run of ab01389. The unit tests include the ngspice cases of the characteriser and the searches of sg13g2_dlhq_1 over the kit's grid (tests/test_kit_constraints.py).
 
 Characterisation
 ----------------
