@@ -51,7 +51,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - The grids need about 3,600 runs a corner for the eight cells and 10,700 over three corners. At 1.1 s a run this takes about 25 minutes, and CI would end near 70 minutes against the 60-minute limit.
      - high
      - Each ngspice process runs one cell at one corner and loops over the grid. Rise and fall share one transient, constraint searches take 6 steps bracketed from the neighbouring grid point, and the budget was recounted.
-     - kilt/characterise.py runs one ngspice process for each arc, leakage set or constraint search of a cell and corner, loops over its grid with alterparam, reset and tran, and prints runs and seconds for each cell and corner. doc/ci_budget.rst gives the measured figures and the projection for eight cells.
+     - kilt/characterise.py runs one ngspice process for each arc, leakage set or constraint search of a cell and corner, loops over its grid, changing the sources in place with alter before each tran, and prints runs and seconds for each cell and corner. doc/ci_budget.rst gives the measured figures and the projection for eight cells.
    * - R9 Benches run at every corner
      - ``signoff`` runs a command bench once for each configured corner, and the corners of a row only select which results are judged. Strike benches limited to two corners cannot be configured.
      - medium

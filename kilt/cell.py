@@ -70,12 +70,8 @@ def read_description(description):
         raise CellError(f"{description}: unreadable cell description ({error})") from error
 
 
-def load_cell(description, netlist, lef=None, storage_names=True):
-    """The cell of a description, checked against its netlist.
-
-    storage_names=False leaves the named storage nodes unchecked, for a netlist whose inner
-    nets carry no names.
-    """
+def load_cell(description, netlist, lef=None):
+    """The cell of a description, checked against its netlist."""
     path = Path(description)
     table = read_description(path)
     name = table.get("cell") or path.stem
@@ -110,10 +106,9 @@ def load_cell(description, netlist, lef=None, storage_names=True):
     if missing:
         raise CellError(f"{netlist}: {name} has no port {', '.join(missing)}")
     cell.nets = internal_nets(netlist, name)
-    if storage_names:
-        for node in cell.storage:
-            if node not in cell.nets:
-                raise CellError(f"{netlist}: {name} has no net {node}")
+    for node in cell.storage:
+        if node not in cell.nets:
+            raise CellError(f"{netlist}: {name} has no net {node}")
     return cell
 
 

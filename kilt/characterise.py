@@ -97,8 +97,8 @@ class Point:
 
 
 class Job:
-    """One ngspice process: every point of a grid looped with alterparam, reset and tran, or a search
-    whose points are decided one at a time in a process kept open in pipe mode."""
+    """One ngspice process: every point of a grid run in turn, or a search whose points are decided
+    one at a time in a process kept open in pipe mode."""
 
     def __init__(self, cell, where, folder):
         self.cell = cell
@@ -108,19 +108,13 @@ class Job:
         self.session = None
         self.probes = []
 
-    def netlist(self, shape):
+    def netlist(self):
+        """The cell with its supplies, load and one source for each input, which every point alters."""
         nodes = " ".join(self.cell.node(port) for port in self.cell.ports)
         lines = [f"* {self.cell.name} at {self.where.name}", spice.header(self.where).rstrip()]
         lines += [f".include {self.cell.netlist}", f"xdut {nodes} {self.cell.name}"]
-        lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0", f"cload {self.cell.node(self.cell.output)} 0 {{cload}}"]
-        params = {"cload": 1e-15}
-        for pin, count in shape.items():
-            node = self.cell.node(pin)
-            terms = " ".join(f"{{{node}_t{k}}} {{{node}_v{k}}}" for k in range(count))
-            lines.append(f"v{node} {node} 0 pwl({terms})")
-            params.update({f"{node}_t{k}": 0.0 for k in range(count)})
-            params.update({f"{node}_v{k}": 0.0 for k in range(count)})
-        lines.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in params.items()))
+        lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0", f"cload {self.cell.node(self.cell.output)} 0 1f"]
+        lines += [f"v{self.cell.node(pin)} {self.cell.node(pin)} 0 pwl(0 0 1n 0)" for pin in self.cell.inputs]
         return lines
 
     def commands(self, point, index, probes):
@@ -135,11 +129,7 @@ class Job:
         return lines
 
     def deck(self, points, probes):
-        shape = shape_of(points[0])
-        for point in points:
-            if shape_of(point) != shape:
-                raise CharacteriseError(f"point {point.label}: source shape differs within a job")
-        lines = self.netlist(shape) + [".control", "set wr_singlescale", "set wr_vecnames"]
+        lines = self.netlist() + [".control", "set wr_singlescale", "set wr_vecnames"]
         for index, point in enumerate(points):
             lines += self.commands(point, index, probes)
         lines += ["quit", ".endc", ".end"]
@@ -159,8 +149,7 @@ class Job:
     def open(self, probes):
         self.probes = probes
         try:
-            shape = {pin: 2 for pin in self.cell.inputs}
-            self.session = spice.Session("\n".join(self.netlist(shape) + [".end"]) + "\n", self.folder)
+            self.session = spice.Session("\n".join(self.netlist() + [".end"]) + "\n", self.folder)
             self.session.command(["set wr_singlescale", "set wr_vecnames"])
         except SpiceError as error:
             raise CharacteriseError(f"{self.cell.name} at {self.where.name}: {error}") from error
@@ -183,10 +172,6 @@ class Job:
     def __exit__(self, *exc):
         if self.session:
             self.session.close()
-
-
-def shape_of(point):
-    return {pin: len(levels) for pin, levels in point.sources.items()}
 
 
 def probes_for(cell, pins):
