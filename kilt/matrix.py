@@ -6,6 +6,8 @@ import random
 import sys
 from pathlib import Path
 
+import numpy
+
 from kilt import switchlevel
 
 COLUMNS = "bcde"
@@ -113,6 +115,140 @@ def search(seed, limit):
     raise MatrixError(f"no wiring meets the constraints in {limit} draws from seed {seed}")
 
 
+def matrix_nets(wiring):
+    """{net: (source node, every node on it)} of the merged model, over its sixteen nodes."""
+    nets = {}
+    for column in COLUMNS:
+        for row, pair in enumerate(wiring[column]):
+            driven = merged(node(column, row))
+            for index in pair:
+                source = merged(node(previous(column), index))
+                nets.setdefault(source, (source, {source}))[1].add(driven)
+    return {name: (source, frozenset(pins)) for name, (source, pins) in nets.items()}
+
+
+def cell_nets(wiring):
+    """matrix_nets with the four blocks around the matrix as nodes of their own: the two GATE
+    chains, the D inverter and the Q inverter. Node ak stands for ek, the gates between them and
+    ak itself, so its chain's gate_b and gate_bb, d_b and, for a1, e1 reach it."""
+    nets = dict(matrix_nets(wiring))
+    nets["GATE"] = ("chain1", frozenset({"chain1", "chain2"}))
+    for chain, rows in (("chain1", ("a1", "a2")), ("chain2", ("a3", "a4"))):
+        number = chain[-1]
+        nets[f"gate_b{number}"] = (chain, frozenset({chain, *rows}))
+        nets[f"gate_bb{number}"] = (chain, frozenset({chain, *rows}))
+    nets["d_b"] = ("data", frozenset({"data", "a1", "a2", "a3", "a4"}))
+    nets["e1"] = ("a1", frozenset({"a1", "output"}))
+    return nets
+
+
+MOST_NODES = 20
+
+
+def separation(nets, passing=False, ends=(None, None)):
+    """The least, over every order of the nodes in a row, of the most nets that a cut of the row meets.
+
+    nets maps each net's name to its source node and all of its nodes. With passing false a cut lies between
+    two neighbouring nodes and meets each net that has nodes on both sides. With passing true a
+    cut runs through a node and meets each net that has nodes on both sides, but for the net that
+    the node drives, which crosses on the node's own output wire. Returns (width, order, the count
+    at each cut of that order). ends names a node that must come first and one that must come
+    last, or None for either. Exact, by dynamic programming over the sets of nodes placed first."""
+    nodes = sorted(set().union(*(pins for _, pins in nets.values()))) if nets else []
+    if not nodes or any(len(pins) < 2 or source not in pins for source, pins in nets.values()):
+        raise MatrixError("each net needs its source and at least one other node")
+    if len(nodes) > MOST_NODES:
+        raise MatrixError(f"{len(nodes)} nodes, more than the {MOST_NODES} this exact search takes")
+    if any(end is not None and end not in nodes for end in ends) or (ends[0] is not None and ends[0] == ends[1]):
+        raise MatrixError(f"ends {ends} are not two nodes of the nets")
+    first, final = (None if end is None else nodes.index(end) for end in ends)
+    count = len(nodes)
+    bit = {name: 1 << index for index, name in enumerate(nodes)}
+    masks = [(nodes.index(source), sum(bit[name] for name in pins)) for source, pins in nets.values()]
+    full = (1 << count) - 1
+    sets = numpy.arange(1 << count, dtype=numpy.int64)
+
+    def costs(placed, index):
+        """The count at the cut that places node index after the sets placed."""
+        added = 1 << index
+        total = numpy.zeros(len(placed), dtype=numpy.int64)
+        if passing:
+            rest = full & ~placed & ~added
+            for source, mask in masks:
+                if source != index:
+                    total += ((placed & mask) != 0) & ((rest & mask) != 0)
+        else:
+            after = placed | added
+            for _, mask in masks:
+                total += ((after & mask) != 0) & ((~after & full & mask) != 0)
+        return total
+
+    sizes = numpy.zeros(1 << count, dtype=numpy.int64)
+    for index in range(count):
+        sizes += (sets >> index) & 1
+    best = numpy.full(1 << count, count * len(masks) + 1, dtype=numpy.int64)
+    best[0] = 0
+    last = numpy.full(1 << count, -1, dtype=numpy.int64)
+    for size in range(1, count + 1):
+        layer = sets[sizes == size]
+        if first is not None:
+            layer = layer[(layer >> first) & 1 == 1]
+        for index in range(count):
+            if (index == first and size > 1) or (index == final and size < count):
+                continue
+            holding = layer[(layer >> index) & 1 == 1]
+            before = holding & ~(1 << index)
+            width = numpy.maximum(best[before], costs(before, index))
+            better = width < best[holding]
+            best[holding[better]] = width[better]
+            last[holding[better]] = index
+    order = []
+    placed = full
+    while placed:
+        index = int(last[placed])
+        order.append(nodes[index])
+        placed &= ~(1 << index)
+    order.reverse()
+    counts = []
+    placed = 0
+    for name in order:
+        index = nodes.index(name)
+        counts.append(int(costs(numpy.array([placed], dtype=numpy.int64), index)[0]))
+        placed |= 1 << index
+    if not passing:
+        counts = counts[:-1]
+    return int(best[full]), order, counts
+
+
+def scan_separations(seed, count, limit):
+    """{(matrix crossing, matrix passing, cell crossing, cell passing): wirings} over the first
+    `count` drawn wirings from seed that meet every constraint."""
+    generator = random.Random(seed)
+    found = {}
+    met = 0
+    for _ in range(limit):
+        wiring = draw(generator)
+        if well_formed(wiring) and isst_reaches_last_column(wiring) and not failures(inputs(wiring)):
+            key = tuple(separation(nets(wiring), passing)[0] for nets in (matrix_nets, cell_nets) for passing in (False, True))
+            found[key] = found.get(key, 0) + 1
+            met += 1
+            if met == count:
+                return found
+    raise MatrixError(f"only {met} of {count} wirings met the constraints in {limit} draws from seed {seed}")
+
+
+def separation_report(wiring):
+    """Lines that give each separation of a wiring with an order that reaches it."""
+    lines = []
+    for label, nets in (("matrix", matrix_nets(wiring)), ("cell", cell_nets(wiring))):
+        for passing, what in ((False, "crossing a line between two neighbouring nodes"), (True, "passing a node, but for the node's own output")):
+            width, order, counts = separation(nets, passing)
+            lines.append(f"{label} {'passing' if passing else 'crossing'} {width}: least over every order of the most nets {what}")
+            lines.append(f"  order {' '.join(order)}")
+            lines.append(f"  counts {' '.join(str(value) for value in counts)}")
+    return lines
+
+
 def instances(wiring):
     lines = []
     for column in COLUMNS:
@@ -197,7 +333,28 @@ def main(argv=None):
     parser.add_argument("--limit", type=int, default=100000, help="most wirings drawn")
     parser.add_argument("--write", help="schematic whose matrix block is rewritten")
     parser.add_argument("--drops", help="schematic whose single-interlock drops are analysed instead of a search")
+    parser.add_argument("--separation", help="schematic whose matrix and cell are laid in a row, for the least nets across a cut")
+    parser.add_argument("--separations", type=int, help="the separations of this many drawn wirings that meet the constraints")
     arguments = parser.parse_args(argv)
+    if arguments.separation:
+        try:
+            lines = separation_report(read_wiring(Path(arguments.separation).read_text()))
+        except (MatrixError, OSError) as error:
+            print(f"matrix: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0
+    if arguments.separations:
+        try:
+            found = scan_separations(arguments.seed, arguments.separations, arguments.limit)
+        except MatrixError as error:
+            print(f"matrix: {error}", file=sys.stderr)
+            return 1
+        print(f"separations of the first {arguments.separations} wirings from seed {arguments.seed} that meet the constraints")
+        print("matrix crossing, matrix passing, cell crossing, cell passing: wirings")
+        for key in sorted(found):
+            print(f"{' '.join(str(value) for value in key)}: {found[key]}")
+        return 0
     if arguments.drops:
         try:
             description = Path(arguments.drops).with_suffix(".toml")

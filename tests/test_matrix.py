@@ -140,3 +140,133 @@ def test_fault_patch_is_one_of_the_drops():
     assert len(removed) == len(added) == 1
     text = SCHEMATIC.read_text()
     assert any(schematic == text.replace(removed[0], added[0]) for *_, schematic in matrix.drops(text))
+
+
+# separation: the least nets that a cut of a row of the nodes must carry
+
+def nets_of(*pairs):
+    return {f"n{index}": (source, frozenset(pins)) for index, (source, pins) in enumerate(pairs)}
+
+
+def brute(nets, passing, ends=(None, None)):
+    """Every order tried, for the cross-check of the dynamic programme."""
+    nodes = sorted(set().union(*(pins for _, pins in nets.values())))
+    best = None
+    for order in itertools.permutations(nodes):
+        if ends[0] is not None and order[0] != ends[0]:
+            continue
+        if ends[1] is not None and order[-1] != ends[1]:
+            continue
+        counts = []
+        for position, name in enumerate(order):
+            left, right = set(order[:position]), set(order[position + 1 :])
+            if passing:
+                counts.append(sum(1 for source, pins in nets.values() if source != name and pins & left and pins & right))
+            elif right:
+                counts.append(sum(1 for _, pins in nets.values() if pins & (left | {name}) and pins & right))
+        worst = max(counts)
+        best = worst if best is None else min(best, worst)
+    return best
+
+
+def test_separation_of_hand_cases():
+    path = nets_of(("a", "ab"), ("b", "bc"), ("c", "cd"))
+    assert matrix.separation(path)[0] == 1
+    assert matrix.separation(path, passing=True)[0] == 0
+    star = nets_of(("s", "swxyz"))
+    assert matrix.separation(star)[0] == 1
+    assert matrix.separation(star, passing=True)[0] == 1
+    # every pair of four nodes: any order has 2 x 2 = 4 nets across its middle, and 2 passing
+    # the second and third node
+    clique = nets_of(*((first, first + second) for first, second in itertools.combinations("abcd", 2)))
+    assert matrix.separation(clique)[0] == 4
+    assert matrix.separation(clique, passing=True)[0] == 2
+
+
+def test_separation_just_past_the_limit():
+    # a node's own output passes on its own wire: one such net fits through no cut at all,
+    # and a second net of the same three nodes driven from another node needs one wire
+    one = nets_of(("a", "abc"))
+    two = nets_of(("a", "abc"), ("b", "abc"))
+    assert matrix.separation(one, passing=True)[0] == 0
+    assert matrix.separation(two, passing=True)[0] == 1
+
+
+def test_separation_order_reaches_its_width():
+    nets = nets_of(("a", "ac"), ("b", "bd"), ("c", "ce"), ("d", "da"), ("e", "eb"))
+    for passing in (False, True):
+        width, order, counts = matrix.separation(nets, passing)
+        assert max(counts) == width
+        assert sorted(order) == list("abcde")
+
+
+def test_separation_against_every_order():
+    generator = random.Random(3)
+    for _ in range(6):
+        nodes = "abcdef"
+        pairs = []
+        for source in nodes:
+            loads = generator.sample([name for name in nodes if name != source], generator.choice((1, 2)))
+            pairs.append((source, source + "".join(loads)))
+        nets = nets_of(*pairs)
+        for passing in (False, True):
+            assert matrix.separation(nets, passing)[0] == brute(nets, passing)
+            assert matrix.separation(nets, passing, ("a", "f"))[0] == brute(nets, passing, ("a", "f"))
+            assert matrix.separation(nets, passing, ("f", "a"))[0] == brute(nets, passing, ("f", "a"))
+
+
+def test_separation_ends_in_both_orders():
+    # a star is cheapest with its source inside the row; pinning the source to either end
+    # costs the same in both orders
+    nets = nets_of(("s", "sxyz"), ("x", "xy"))
+    free = matrix.separation(nets, passing=True)[0]
+    first = matrix.separation(nets, passing=True, ends=("s", None))
+    last = matrix.separation(nets, passing=True, ends=(None, "s"))
+    assert first[1][0] == "s" and last[1][-1] == "s"
+    assert first[0] == last[0] == brute(nets, True, ("s", None)) == brute(nets, True, (None, "s"))
+    assert free <= first[0]
+
+
+def test_separation_garbled():
+    with pytest.raises(MatrixError):
+        matrix.separation({})
+    with pytest.raises(MatrixError):
+        matrix.separation(nets_of(("a", "a")))
+    with pytest.raises(MatrixError):
+        matrix.separation(nets_of(("z", "ab")))
+    with pytest.raises(MatrixError):
+        matrix.separation(nets_of(("a", "ab")), ends=("q", None))
+    with pytest.raises(MatrixError):
+        matrix.separation(nets_of(("a", "ab")), ends=("a", "a"))
+    many = nets_of(*((f"x{index}", (f"x{index}", f"x{index + 1}")) for index in range(matrix.MOST_NODES)))
+    with pytest.raises(MatrixError):
+        matrix.separation(many)
+
+
+def test_separations_of_the_committed_wiring(wiring):
+    assert matrix.separation(matrix.matrix_nets(wiring))[0] == 9
+    assert matrix.separation(matrix.matrix_nets(wiring), passing=True)[0] == 7
+    nets = matrix.cell_nets(wiring)
+    assert len(nets) == 16 + 7
+    assert matrix.separation(nets)[0] == 10
+    assert matrix.separation(nets, passing=True)[0] == 8
+
+
+def test_separation_command(tmp_path, capsys):
+    assert matrix.main(["--separation", str(SCHEMATIC)]) == 0
+    printed = capsys.readouterr().out
+    assert "matrix crossing 9:" in printed and "cell passing 8:" in printed
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(SCHEMATIC.read_text().replace("* matrix wiring ends", ""))
+    assert matrix.main(["--separation", str(garbled)]) == 1
+    assert matrix.main(["--separation", str(tmp_path / "missing.spice")]) == 1
+
+
+def test_separation_scan():
+    found = matrix.scan_separations(7, 1, 2000)
+    assert sum(found.values()) == 1
+    ((matrix_crossing, matrix_passing, cell_crossing, cell_passing),) = found
+    assert matrix_passing <= matrix_crossing <= cell_crossing
+    assert matrix_passing <= cell_passing
+    with pytest.raises(MatrixError):
+        matrix.scan_separations(7, 5, 1)
