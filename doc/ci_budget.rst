@@ -160,7 +160,17 @@ A constraint or width run is judged on Q and every storage node at the end of it
      - typ
      - 0.605
      - 2.00
-     - ``python -m kilt.characterise ki_mtxlat_1`` at typ on the schematic, once (see the projection)
+     - the characterisation of the schematic at three corners (see the projection)
+   * - ki_mtxlat_1 (schematic)
+     - slow
+     - 0.945
+     - 2.84
+     - as above
+   * - ki_mtxlat_1 (schematic)
+     - hot
+     - 0.625
+     - 2.00
+     - as above
 
 Largest step
 ------------
@@ -183,7 +193,7 @@ The arcs check of ``signoff run`` passes on every drawn cell at typ, slow and ho
 Projection for eight cells
 --------------------------
 
-The projection scales the measured job time of the three corners by the transistor count of the architecture's cell table, from ki_cel2_1 for the C-elements and from ki_dicelat_1 for the other latches and the flip-flop. The matrix latch was characterised once at typ on its schematic (``python -m kilt.characterise ki_mtxlat_1 ki_dicelat_1 --corner typ`` on the schematics, with each M line written as an X line, because the kit's devices are subcircuits in ngspice). It took 371.6 s, against 88.8 s for the schematic of ki_dicelat_1 in the same run and 85.1 s for the extraction of ki_dicelat_1 in the timing run above. Three corners are taken as the 2.89 times typ that ki_dicelat_1 needed, and 30% is added as a margin for the matrix's parasitics, which are not extracted yet. It is an estimate, not a measurement.
+The projection scales the measured job time of the three corners by the transistor count of the architecture's cell table, from ki_cel2_1 for the C-elements and from ki_dicelat_1 for the other latches and the flip-flop. The matrix latch is not drawn (README, ki_mtxlat_1 in one row), so its row is measured on its schematic. The run was ``python -m kilt.characterise ki_mtxlat_1 --corner typ --corner slow --corner hot --no-area`` at commit 4dfb3dc, on the schematic with each M line written as an X line (the kit's devices are subcircuits in ngspice), on 8 workers with nothing else running. It took 327.9 s at typ, 420.6 s at slow and 358.8 s at hot, 291 to 297 runs at each corner, and 181 s of wall time. Of the 327.9 s at typ, the two arcs took 188.1 s and the two constraint searches 111.8 s. An earlier run of the same command, while other jobs loaded the machine, took 374.9 s, 451.4 s and 323.7 s and wrote the same tables. A schematic has no parasitics. For ki_dicelat_1 the schematic and the extraction took 88.8 s and 85.1 s at typ in earlier runs, so no margin is added for them.
 
 .. list-table::
    :header-rows: 1
@@ -222,11 +232,11 @@ The projection scales the measured job time of the three corners by the transist
      - 7.6
    * - ki_mtxlat_1
      - 96
-     - its schematic at typ
-     - 23.3
+     - its schematic, measured
+     - 18.5
    * - Total
      -
      -
-     - 51.2
+     - 46.4
 
-51 CPU-minutes is above the 40 that the architecture allows for characterisation, so plan:budget:latch_searches stays in signoff/pending with these figures. The latch searches are no longer the cost: on the schematic of the matrix latch at typ they took 150 s of 372 s, and the two arcs took 211 s, because an arc point runs at a largest step of a tenth of its faster edge for the whole of its edges and settling. ki_dicelat_2 will add reset arcs and recovery and removal searches that the scaling above does not count.
+46 CPU-minutes is above the 40 that the architecture allows for characterisation, so plan:budget:latch_searches stays in signoff/pending with these figures. The latch searches are no longer the cost: on the schematic of the matrix latch at typ they took 111.8 s of 327.9 s, and the two arcs took 188.1 s, because an arc point runs at a largest step of a tenth of its faster edge for the whole of its edges and settling. ki_dicelat_2 will add reset arcs and recovery and removal searches that the scaling above does not count.

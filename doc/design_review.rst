@@ -131,7 +131,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - Two chain inverters drawn side by side put the NMOS drains of gate_b1 and gate_b2 about 0.8 um apart, and a pair strike on them writes D into a1 to a4.
      - high
      - Control nodes go into the adjacency deck, the pair strikes and the switch-level pair upsets, and the two chains are drawn more than the adjacency radius apart.
-     - Partly. The switch-level bench upsets every pair of control nodes and every control node with a storage node. tests/test_switchlevel.py (test_matrix_both_chains_struck_together) finds each chain recovered alone and gate_b1 with gate_b2 unrecovered. The distance between the chains comes with the layout of ki_mtxlat_1.
+     - Partly. The switch-level bench upsets every pair of control nodes and every control node with a storage node. tests/test_switchlevel.py (test_matrix_both_chains_struck_together) finds each chain recovered alone and gate_b1 with gate_b2 unrecovered. The distance between the chains comes with the layout of ki_mtxlat_1, which is not drawn (README, ki_mtxlat_1 in one row).
    * - R23 Static current of the six-transistor ISST in reachable hold states
      - A late GATE edge leaves hold states in which the ISST inputs disagree, and the textbook core then draws 49 to 85 uA until floating nodes leak away.
      - low

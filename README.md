@@ -9,7 +9,7 @@ KILT (Keeper-Interlocked Latch Trials) is a library of upset-hardened storage ce
 | ki_cel2_1 | Two-input C-element, Y takes the common value when A and B agree and holds otherwise | A B Y | 8 | 3.36 um (7 sites) | drawn, LVS and DRC clean, LEF, Liberty at typ, slow and hot, Verilog with specify, in the block |
 | ki_isst_1 | Input-split Schmitt trigger with the function of ki_cel2_1 and hysteresis, used as C-element, SET filter and delay element | A B Y | 12 | 5.28 um (11 sites) | as ki_cel2_1 |
 | ki_dicelat_1 | DICE latch, transparent while GATE is high, Q not inverted, a drop-in for sg13g2_dlhq_1 | D GATE Q | 26 | 12.48 um (26 sites) | as ki_cel2_1, with latch arcs, setup, hold and pulse width |
-| ki_mtxlat_1 | 4x4 matrix latch of fifteen interlocked C-elements and one ISST, transparent while GATE is high, Q not inverted | D GATE Q | 96 | not drawn | schematic with switch-level rows met on it; layout, LEF, Liberty and Verilog pending |
+| ki_mtxlat_1 | 4x4 matrix latch of fifteen interlocked C-elements and one ISST, transparent while GATE is high, Q not inverted | D GATE Q | 96 | not drawn (see "ki_mtxlat_1 in one row") | schematic with switch-level rows met on it; layout, LEF, Liberty and Verilog pending |
 
 The rest of the set (ki_dicelat_2, ki_dnulat_1, ki_dicedff_1 and ki_cel2_2) is not built yet and stands in signoff/pending.
 
@@ -48,20 +48,61 @@ The same run strikes a1, b2 and c3 of the matrix together with 100 fC each in ho
 | ki_dicelat_1 x1, x3 | 0 | all four storage nodes and Q flipped | unrecovered |
 | ki_dicelat_1 x1, x3 | 1 | all four storage nodes and Q flipped | unrecovered |
 
-The fault matrix_dropped_interlock gives the C-element that drives b1 the input a3 twice, so the interlock from a1 is dropped, and the row matrix_tnu_recovery must then fail on the schematic. ki_mtxlat_1 is not drawn yet. Its [[cell]] entry has `layout = ""`, so `signoff` meets its rows on the schematic, and the checks that need a layout, LEF, Liberty or Verilog stand in signoff/pending.
+The fault matrix_dropped_interlock gives the C-element that drives b1 the input a3 twice, so the interlock from a1 is dropped, and the row matrix_tnu_recovery must then fail on the schematic. ki_mtxlat_1 is not drawn, for the reason in the next section. Its [[cell]] entry has `layout = ""`, so `signoff` meets its rows on the schematic, and the checks that need a layout, LEF, Liberty or Verilog stand in signoff/pending.
+
+### ki_mtxlat_1 in one row
+
+The matrix latch is not drawn. A count of the wires that its netlist needs and that one 3.78 um row can carry past a device shows how tight the row is. By that count a single-row layout is not ruled out, but it has at most two spare wires at its tightest devices, and only if nets run on GatPoly and drains are joined across the N to P gap on GatPoly. Such a layout was worked out on paper only and not drawn, so no width was reached. The layout, its LEF, Liberty and Verilog, the bank in the block and the layout distance of finding R22 stay in signoff/pending.
+
+Wires the row can carry past a device. Inside a device column the Metal1 strip that joins an NMOS drain to its PMOS drain crosses the whole gap between the diffusions, so a wire that passes the device runs above it on Metal2, or under the strip on GatPoly:
+
+- Metal2. The flow's power grid drops via stacks from its TopMetal1 straps onto the 0.44 um Metal1 rails, with Metal2 pads as wide as the rail. The cell's own Metal2 must therefore stay 0.21 um from y = 0.22 um and from y = 3.56 um. Between 0.43 um and 3.35 um, wires 0.20 um wide at 0.21 um spacing give 7 tracks.
+- GatPoly above a 0.64 um PMOS. Its gates end 0.18 um above the diffusion, at 2.88 um. Lines must keep 0.18 um from those ends and 0.07 um from the n-tap at 3.63 um, so two lines fit: 3.06 to 3.19 um and 3.37 to 3.50 um. A contact on the upper line would put its Metal1 on the VDD rail, so that line can only be reached where the lower one steps aside. Nothing fits above the 1.12 um PMOS of the D and Q inverters, whose gates end at 3.36 um.
+- Metal1 in the gap. One line fits between the contact rows of the gap, at 1.40 to 1.56 um, where a drain joined across the gap on GatPoly instead of a Metal1 strip lets it pass. The drain region then has to be about 0.66 um wide rather than 0.30 um.
+
+Wires that the netlist needs. `python -m kilt.matrix --separation cells/ki_mtxlat_1/ki_mtxlat_1.spice`, run at commit 4dfb3dc, searches every order of the nodes in a row exactly, on the model of the wiring search, in which each first-column node and the last-column output that feeds it are one node (one block of the cell). For each order it counts the nets at every cut, and it prints the least worst cut over all orders:
+
+| Nodes in the row | Nets crossing a line between two neighbouring nodes | Nets passing a node, besides the one it drives |
+|---|---|---|
+| The 16 matrix nodes | 9 | 7 |
+| The whole cell: those, the two GATE chains, the D inverter and the Q inverter, with GATE, d_b, gate_b1, gate_bb1, gate_b2, gate_bb2 and e1 to Q | 10 | 8 |
+
+In the best order, 8 nets must pass 9 of the 20 nodes of the whole cell, and 10 must cross some of the gaps between nodes. Metal2 alone carries 7. With the lower GatPoly line it carries 8, which leaves no spare wire for the contacts and stubs inside a device. With both GatPoly lines and the Metal1 line in the gap it carries 10, and then every drain region widens. The count leaves out the distance that finding R22 puts between the two GATE chains, which can only raise it.
+
+A different wiring does not change this. `python -m kilt.matrix --seed 7 --separations 25`, run at commit 4dfb3dc, gave separations for the first 25 wirings that meet the constraints of the plan. On the matrix alone, 17 of them need 8 and 6 and the other 8 need 9 and 7. As a whole cell, every one of them needs 10 and 8, because the nets around the matrix set those figures.
+
+Beyond such a single row, two layouts would leave room to spare, but each needs a decision on the specification or on the architecture, which asks for one row and leaves Metal3 and above to the router:
+
+- a double-height cell (7.56 um, with VSS, VDD and VSS rails);
+- Metal3 inside the cell, as an obstruction in the LEF.
+
+The schematic figures of ki_mtxlat_1 below are therefore the only figures of the cell in the study.
 
 ### Beside sg13g2_dlhq_1
 
-Delays are at 0.0966 ns input slew and 0.0234 pF, and setup and hold at 0.0186 ns on D and GATE. The sg13g2_dlhq_1 figures at typ are the kit's own typ Liberty (sg13g2_stdcell_typ_1p20V_25C). The kit has no Liberty at 1.20 V and 125 C, so the hot leakage of sg13g2_dlhq_1 comes from `python -m kilt.characterise sg13g2_dlhq_1 --corner hot --corner typ --descriptions tests/cases --no-area`, run once on its extracted netlist, which gave 334.2 pW mean and 383.0 pW worst at typ against the kit's 368.5 pW and 417.2 pW. The ki_dicelat_1 figures are from lib/ at commit 4583ba4, but for setup with D falling, which is from lib/ at commit 2a727e0 after setup took the 20% push-out of D to Q. Leakage is the power from every source at the DC operating point.
+Delays are at 0.0966 ns input slew and 0.0234 pF, and setup and hold at 0.0186 ns on D and GATE. Leakage is the power from every source at the DC operating point, as a mean over the stored states and as the worst state. The columns come from these runs:
 
-| Figure | ki_dicelat_1 | sg13g2_dlhq_1 |
-|---|---|---|
-| Area (um2) | 47.17 | 30.84 |
-| D to Q, rise and fall (ns) | 0.271, 0.430 | 0.277, 0.246 |
-| Setup, D rising and falling (ns) | 0.086, 0.248 | 0.103, 0.046 |
-| Hold, D rising and falling (ns) | -0.084, -0.232 | -0.095, -0.037 |
-| Leakage at typ, mean and worst state (pW) | 423.3, 557.9 | 368.5, 417.2 |
-| Leakage at hot, mean and worst state (pW) | 18,820, 28,172 | 13,164, 16,063 |
+- ki_mtxlat_1, from its schematic, without parasitics, because the cell is not drawn. The figures come from `python -m kilt.characterise ki_mtxlat_1 --corner typ --corner slow --corner hot --no-area` at commit 4dfb3dc, on the schematic with each M line written as an X line (the kit's devices are subcircuits in ngspice).
+- ki_dicelat_1, from lib/ at commit 860f97d.
+- sg13g2_dlhq_1 at typ, from the kit's own typ Liberty (sg13g2_stdcell_typ_1p20V_25C). The kit has no Liberty at 1.20 V and 125 C, so the hot leakage of sg13g2_dlhq_1 comes from `python -m kilt.characterise sg13g2_dlhq_1 --corner hot --corner typ --descriptions tests/cases --no-area`, run once on its extracted netlist. That run gave 334.2 pW mean and 383.0 pW worst at typ, against the kit's 368.5 pW and 417.2 pW.
+- The triplicated bit is three sg13g2_dlhq_1 on one D and GATE with the voter that the flow's synthesis made for block/kilt_block.v: two sg13g2_nor2_1 and one sg13g2_a21oi_1. Its figures come from `python -m kilt.triplicated` on the kit's typ Liberty at commit 4dfb3dc. That command interpolates each arc's table at the slew and pin load it sees, without wire, and takes the latest arc into each voter cell. Setup and hold are those of each sg13g2_dlhq_1. Its hot leakage is left open, because the kit has no hot Liberty for the voter cells; three sg13g2_dlhq_1 alone give 39,492 pW and 48,189 pW there.
+- The switch-level rows come from the table of the switch-level section. The bench analyses one cell, so it was not run on the triplicated bit.
+
+| Figure | ki_mtxlat_1 (schematic) | ki_dicelat_1 | sg13g2_dlhq_1 | Triplicated bit |
+|---|---|---|---|---|
+| Area (um2) | not drawn | 47.17 | 30.84 | 116.12 |
+| D to Q, rise and fall (ns) | 0.637, 0.647 | 0.271, 0.430 | 0.277, 0.246 | 0.462, 0.366 |
+| GATE to Q, rise and fall (ns) | 0.669, 0.667 | 0.246, 0.274 | 0.251, 0.252 | 0.436, 0.371 |
+| Setup, D rising and falling (ns) | 0.207, 0.250 | 0.086, 0.248 | 0.103, 0.046 | 0.103, 0.046 |
+| Hold, D rising and falling (ns) | -0.205, -0.248 | -0.084, -0.232 | -0.095, -0.037 | -0.095, -0.037 |
+| Leakage at typ, mean and worst state (pW) | 827.7, 977.8 | 423.3, 557.9 | 368.5, 417.2 | 1,353.9, 1,497.0 |
+| Leakage at hot, mean and worst state (pW) | 22,909, 31,805 | 18,820, 28,172 | 13,164, 16,063 | not measured |
+| Switch level: unrecovered storage upsets (single, double, triple) | 0 (0, 0, 0) | 28 (8, 12, 8) | 6 (4, 2, 0) | not run |
+| Switch level: control upsets and control pairs unrecovered | 0 and 5 | 4 and 18 | 3 and 10 | not run |
+
+tests/test_triplicated.py checks `python -m kilt.triplicated` against a hand calculation on a small Liberty file with linear tables, with the slower arc on either voter input. It also finds the kit's cell_leakage_power of sg13g2_dlhq_1 to be the mean of its states.
+
+The matrix latch leaks about twice as much as the DICE latch at typ and a fifth more at hot, and it is 0.2 to 0.4 ns slower from D and GATE. Its setup and hold meet at one boundary, 0.21 ns (D rising) and 0.25 ns (D falling) before GATE falls. The triplicated bit leaks more than either at typ, mostly in its three latches (the voter adds 248 pW on average). It masks the upset of one copy but does not restore it.
 
 ## Characterisation
 
