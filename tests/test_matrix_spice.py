@@ -1,6 +1,6 @@
 import pytest
 
-from kilt import latchsim, spice
+from kilt import latchsim, spice, switchlevel
 
 CORNERS = ("typ", "slow", "hot")
 
@@ -62,3 +62,28 @@ def test_dice_pair_flips(runs, bit):
     assert found["before"] == []
     assert "Q" in found["unsettled"]
     assert found["verdict"] == found["switch"] == "unrecovered"
+
+
+# missing and garbled inputs
+
+def test_missing_cell(tmp_path):
+    with pytest.raises(OSError):
+        latchsim.schematic("nokit_latch", tmp_path)
+    with pytest.raises(switchlevel.SwitchError):
+        latchsim.transistors("nokit_latch")
+
+
+def test_garbled_netlist_stops_the_run(tmp_path):
+    cell = latchsim.schematic(latchsim.MATRIX, tmp_path / "cell")
+    cell.netlist.write_text(cell.netlist.read_text().replace("kilt_ce2", "kilt_nokit", 3))
+    where = spice.corner("typ")
+    sources = {cell.data: [(0.0, 0.0)], cell.enable: [(0.0, where.vdd)]}
+    with pytest.raises(spice.SpiceError):
+        latchsim.simulate(cell, where, sources, 1.0, 0.01, tmp_path / "run")
+
+
+def test_wave_without_a_storage_node(tmp_path):
+    cell = latchsim.schematic(latchsim.MATRIX, tmp_path)
+    wave = {"time": [0.0, 1.0], "v(q)": [0.0, 0.0]}
+    with pytest.raises(KeyError):
+        latchsim.levels(cell, wave, 0.5)

@@ -71,6 +71,12 @@ In the best order, 8 nets must pass 9 of the 20 nodes of the whole cell, and 10 
 
 A different wiring does not change this. `python -m kilt.matrix --seed 7 --separations 25`, run at commit 4dfb3dc, gave separations for the first 25 wirings that meet the constraints of the plan. On the matrix alone, 17 of them need 8 and 6 and the other 8 need 9 and 7. As a whole cell, every one of them needs 10 and 8, because the nets around the matrix set those figures.
 
+A layout of one row would also have to solve three things that the count does not see. The paper plan for them was not drawn or checked against the kit's rules.
+
+- Each pair of transmission gates that shares a first-column node has gate_bb on the NMOS of one gate and the PMOS of the other. Mirroring the PMOS row of the pair makes each of gate_b and gate_bb one gate column, but d_b and e_k then change sides between the rows.
+- The ISST has three devices on stack_n, so its NMOS row needs two diffusions joined by a contact.
+- A gate contact in the gap and a drain bridged on GatPoly keep 0.18 um of GatPoly between their pads. That widens a drain beside a transmission gate to about 0.83 um.
+
 Beyond such a single row, two layouts would leave room to spare, but each needs a decision on the specification or on the architecture, which asks for one row and leaves Metal3 and above to the router:
 
 - a double-height cell (7.56 um, with VSS, VDD and VSS rails);
