@@ -38,6 +38,8 @@ The run was ``bash .ci/run`` with ``CI=true`` and an empty HOME, on a clean clon
 
 In that run the characterisation took 48.6 s of wall time on 8 workers, and ki_dicelat_1 took 76.3 s (typ), 86.3 s (slow) and 69.1 s (hot) of ngspice job time, against 598.7 s, 588.6 s and 605.4 s in the CI run of ab01389. The unit tests include the ngspice cases of the characteriser and the searches of sg13g2_dlhq_1 over the kit's grid (tests/test_kit_constraints.py).
 
+A later run of ``bash .ci/run`` with ``CI=true`` and an empty HOME, on a clean clone of commit 7b51003 with nothing else running, took 376 s in all. Its steps took 3 s for the Debian packages, 34 s for the Python environment, 12 s for the layout, 1 s each for the LEF and the extraction, 103 s for the unit tests (215), 60 s for characterisation and Liberty, 4 s for the Verilog, 100 s for the routed block and 58 s for ``signoff run``. ki_mtxlat_1 is not drawn, so the characterisation in CI still covers the three drawn cells, and the matrix latch adds no CI time yet.
+
 Characterisation
 ----------------
 

@@ -58,7 +58,9 @@ Wires the row can carry past a device. Inside a device column the Metal1 strip t
 
 - Metal2. The flow's power grid drops via stacks from its TopMetal1 straps onto the 0.44 um Metal1 rails, with Metal2 pads as wide as the rail. The cell's own Metal2 must therefore stay 0.21 um from y = 0.22 um and from y = 3.56 um. Between 0.43 um and 3.35 um, wires 0.20 um wide at 0.21 um spacing give 7 tracks.
 - GatPoly above a 0.64 um PMOS. Its gates end 0.18 um above the diffusion, at 2.88 um. Lines must keep 0.18 um from those ends and 0.07 um from the n-tap at 3.63 um, so two lines fit: 3.06 to 3.19 um and 3.37 to 3.50 um. A contact on the upper line would put its Metal1 on the VDD rail, so that line can only be reached where the lower one steps aside. Nothing fits above the 1.12 um PMOS of the D and Q inverters, whose gates end at 3.36 um.
-- Metal1 in the gap. One line fits between the contact rows of the gap, at 1.40 to 1.56 um, where a drain joined across the gap on GatPoly instead of a Metal1 strip lets it pass. The drain region then has to be about 0.66 um wide rather than 0.30 um.
+- Metal1 in the gap. With contact rows at 1.04 to 1.20 um and 1.76 to 1.92 um, one line fits between them, at 1.40 to 1.56 um, where a drain joined across the gap on GatPoly instead of a Metal1 strip lets it pass. The drain region then has to be about 0.66 um wide rather than 0.30 um.
+
+These figures are sums of the kit's minimum widths and spacings. No layout of them was checked by DRC.
 
 Wires that the netlist needs. `python -m kilt.matrix --separation cells/ki_mtxlat_1/ki_mtxlat_1.spice`, run at commit 4dfb3dc, searches every order of the nodes in a row exactly, on the model of the wiring search, in which each first-column node and the last-column output that feeds it are one node (one block of the cell). For each order it counts the nets at every cut, and it prints the least worst cut over all orders:
 
