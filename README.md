@@ -228,7 +228,7 @@ The project needs `signoff`, the sign-off command installed on the machine. It j
 | signoff | machine | sign-off |
 | OpenROAD-flow-scripts, OpenROAD, Yosys | machine (FLOW_HOME) | the routed block |
 | make, patch, rsync, git, python3-venv | Debian | build and environment |
-| klayout 0.30.8, liberty-parser 0.0.29, numpy 2.4.6, pytest 9.0.2 | PyPI | LEF generator, Verilog generator, waveform measurements and unit tests |
+| klayout 0.30.8, liberty-parser 0.0.29, numpy 2.4.6, pytest 9.0.2 | PyPI | LEF generator, Verilog generator, waveform measurements, the row separations of the matrix latch, the triplicated-bit figures and unit tests |
 | Icarus Verilog | machine | compiles the generated Verilog in the unit tests |
 
 The brief allows Magic or klayout-pex for extraction. The project characterises the netlist that `signoff extract` writes with Magic, so klayout-pex is not used.
