@@ -91,6 +91,12 @@ def well_formed(wiring):
     return True
 
 
+def meets_constraints(wiring):
+    """Every constraint of the plan: well formed, the ISST reaching every last-column device, and
+    every single, double and triple upset recovered in the C-element model."""
+    return well_formed(wiring) and isst_reaches_last_column(wiring) and not failures(inputs(wiring))
+
+
 def draw(generator):
     wiring = {}
     for column in COLUMNS:
@@ -110,7 +116,7 @@ def search(seed, limit):
     generator = random.Random(seed)
     for count in range(1, limit + 1):
         wiring = draw(generator)
-        if well_formed(wiring) and isst_reaches_last_column(wiring) and not failures(inputs(wiring)):
+        if meets_constraints(wiring):
             return wiring, count
     raise MatrixError(f"no wiring meets the constraints in {limit} draws from seed {seed}")
 
@@ -228,7 +234,7 @@ def scan_separations(seed, count, limit):
     met = 0
     for _ in range(limit):
         wiring = draw(generator)
-        if well_formed(wiring) and isst_reaches_last_column(wiring) and not failures(inputs(wiring)):
+        if meets_constraints(wiring):
             key = tuple(separation(nets(wiring), passing)[0] for nets in (matrix_nets, cell_nets) for passing in (False, True))
             found[key] = found.get(key, 0) + 1
             met += 1

@@ -17,7 +17,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import LibertyParser, LibertyParserError
+
+from kilt import verilog
 
 LATCH = "sg13g2_dlhq_1"
 COPIES = ("first", "second", "third")
@@ -135,31 +136,14 @@ class Library:
     """The cells of one Liberty file that the triplicated bit uses."""
 
     def __init__(self, path, cells):
-        path = Path(path)
-        if not path.is_file():
-            raise TriplicatedError(f"no Liberty {path}")
-        parser = LibertyParser()
-        wanted = set(cells)
-        parser.set_cell_name_filter(lambda name: name in wanted)
         try:
-            self.library = parser.parse_liberty(path.read_text())
-        except (LibertyParserError, UnicodeDecodeError) as error:
-            raise TriplicatedError(f"{path} is not readable Liberty: {error}") from None
-        if self.library.group_name != "library":
-            raise TriplicatedError(f"{path} is not readable Liberty: top group is {self.library.group_name}")
-        unit = _text(self.library.get("time_unit", "1ns"))
+            self.library, self.cells = verilog.read_cells(path, cells)
+        except verilog.VerilogError as error:
+            raise TriplicatedError(str(error)) from None
         load_unit = self.library.get("capacitive_load_unit")
-        if unit != "1ns":
-            raise TriplicatedError(f"{path}: time_unit is {unit}, not 1ns")
         if load_unit is None or [_text(part) for part in load_unit] != ["1", "pf"]:
             raise TriplicatedError(f"{path}: capacitive_load_unit is not 1 pf")
-        self.path = path
-        self.cells = {}
-        for name in cells:
-            found = self.library.get_groups("cell", name)
-            if not found:
-                raise TriplicatedError(f"{path} has no cell {name}")
-            self.cells[name] = found[0]
+        self.path = Path(path)
 
     def _number(self, group, key, label):
         if key not in group:
@@ -199,24 +183,18 @@ class Library:
         if not tables:
             raise TriplicatedError(f"{label}: no {name}")
         table = tables[0]
-        template = None
-        if table.args:
-            templates = self.library.get_groups("lu_table_template", _text(table.args[0]))
-            template = templates[0] if templates else None
+        template = verilog.table_template(self.library, table)
         axes = {}
-        for number in (1, 2):
-            variable = _text(template[f"variable_{number}"]) if template and f"variable_{number}" in template else None
-            holder = table if f"index_{number}" in table else template
-            if holder is None or f"index_{number}" not in holder:
-                raise TriplicatedError(f"{label}: {name} has no index_{number}")
-            try:
-                axes[variable] = holder.get_array(f"index_{number}").flatten()
-            except (ValueError, TypeError, AttributeError):
-                raise TriplicatedError(f"{label}: {name} has an unreadable index_{number}") from None
         try:
-            values = np.asarray(table.get_array("values"), dtype=float)
-        except (ValueError, TypeError, AttributeError, KeyError):
-            raise TriplicatedError(f"{label}: {name} has unreadable values") from None
+            for number in (1, 2):
+                variable = _text(template[f"variable_{number}"]) if template and f"variable_{number}" in template else None
+                index = verilog.table_index(self.library, table, number, f"{label}: {name}")
+                if index is None:
+                    raise TriplicatedError(f"{label}: {name} has no index_{number}")
+                axes[variable] = index
+            values = np.asarray(verilog.table_values(table, f"{label}: {name}"), dtype=float)
+        except verilog.VerilogError as error:
+            raise TriplicatedError(str(error)) from None
         if set(axes) != {"input_net_transition", "total_output_net_capacitance"}:
             raise TriplicatedError(f"{label}: {name} is indexed by {', '.join(map(str, axes))}")
         slews, loads = axes["input_net_transition"], axes["total_output_net_capacitance"]

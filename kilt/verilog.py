@@ -51,13 +51,15 @@ def read_behaviour(path, cell):
     return text[:end.start()].rstrip(" \t"), text[end.start():], ports
 
 
-def read_cell(path, cell):
-    """The library and cell groups of a Liberty file, skipping every other cell while parsing."""
+def read_cells(path, cells):
+    """The library group of a Liberty file and {name: cell group} of the cells named, skipping every
+    other cell while parsing."""
     path = Path(path)
     if not path.is_file():
         raise VerilogError(f"no Liberty {path}")
+    wanted = set(cells)
     parser = LibertyParser()
-    parser.set_cell_name_filter(lambda name: name == cell)
+    parser.set_cell_name_filter(lambda name: name in wanted)
     try:
         library = parser.parse_liberty(path.read_text())
     except (LibertyParserError, UnicodeDecodeError) as error:
@@ -70,19 +72,35 @@ def read_cell(path, cell):
     if unit != "1ns":
         raise VerilogError(f"{path}: time_unit is {unit}, not 1ns")
 
-    cells = library.get_groups("cell", cell)
-    if not cells:
-        raise VerilogError(f"{path} has no cell {cell}")
-    return library, cells[0]
+    found = {}
+    for cell in cells:
+        groups = library.get_groups("cell", cell)
+        if not groups:
+            raise VerilogError(f"{path} has no cell {cell}")
+        found[cell] = groups[0]
+    return library, found
 
 
-def _index(library, table, number, label):
+def read_cell(path, cell):
+    """The library and cell groups of a Liberty file, skipping every other cell while parsing."""
+    library, cells = read_cells(path, [cell])
+    return library, cells[cell]
+
+
+def table_template(library, table):
+    """The lu_table_template that a table names, or None."""
+    if not table.args:
+        return None
+    templates = library.get_groups("lu_table_template", _text(table.args[0]))
+    return templates[0] if templates else None
+
+
+def table_index(library, table, number, label):
     """index_NUMBER of a table, or of its template when the table has none; None when neither has it."""
     key = f"index_{number}"
     holder = table
-    if key not in table and table.args:
-        templates = library.get_groups("lu_table_template", _text(table.args[0]))
-        holder = templates[0] if templates else table
+    if key not in table:
+        holder = table_template(library, table) or table
     if key not in holder:
         return None
     try:
@@ -91,7 +109,7 @@ def _index(library, table, number, label):
         raise VerilogError(f"{label}: unreadable {key}") from None
 
 
-def _values(table, label):
+def table_values(table, label):
     if "values" not in table:
         raise VerilogError(f"{label}: no values")
     try:
@@ -104,7 +122,7 @@ def lookup(library, table, label):
     """The entry of a delay table at SLEW and LOAD."""
     indices, positions = [], []
     for number, target in ((1, SLEW), (2, LOAD)):
-        index = _index(library, table, number, label)
+        index = table_index(library, table, number, label)
         if index is None:
             raise VerilogError(f"{label}: no index_{number}")
         hits = np.flatnonzero(np.abs(index - target) < TOLERANCE)
@@ -113,7 +131,7 @@ def lookup(library, table, label):
         indices.append(index)
         positions.append(hits[0])
 
-    values = _values(table, label)
+    values = table_values(table, label)
     if values.shape != (len(indices[0]), len(indices[1])):
         raise VerilogError(f"{label}: values are {' by '.join(map(str, values.shape))}, "
                            f"the index {len(indices[0])} by {len(indices[1])}")
@@ -125,10 +143,10 @@ def first(library, group, name, label):
     tables = group.get_groups(name)
     if not tables:
         raise VerilogError(f"{label}: no {name} table")
-    indices = [_index(library, tables[0], number, label) for number in (1, 2)]
+    indices = [table_index(library, tables[0], number, label) for number in (1, 2)]
     if indices[0] is None:
         raise VerilogError(f"{label}: no index_1")
-    values = _values(tables[0], label)
+    values = table_values(tables[0], label)
     if not values.size:
         raise VerilogError(f"{label}: no values")
     slews = " and ".join(f"{index[0]:g}" for index in indices if index is not None)
