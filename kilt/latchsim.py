@@ -31,8 +31,8 @@ STRIKE_STOP = 5.0
 
 MATRIX = "ki_mtxlat_1"
 DICE = "ki_dicelat_1"
-MATRIX_STRIKE = ("a1", "b2", "c3")
-DICE_STRIKE = ("x1", "x3")
+# a1 and e1 are joined by the feedback gate in hold, and e1 drives one input of the Q C-element
+STRIKES = ((MATRIX, ("a1", "b2", "c3")), (MATRIX, ("a1",)), (MATRIX, ("e1",)), (DICE, ("x1", "x3")))
 
 
 def schematic(name, folder):
@@ -170,6 +170,7 @@ def strike(name, nodes, bit, folder, where=None):
     struck = tuple(analysis.network.index[node] for node in nodes)
     return {
         "cell": name,
+        "output": cell.output,
         "nodes": nodes,
         "bit": bit,
         "vdd": vdd,
@@ -191,9 +192,10 @@ def strike(name, nodes, bit, folder, where=None):
 def everything(folder, corners=("typ", "slow", "hot")):
     folder = Path(folder)
     calls = [lambda name=name: sizing(spice.corner(name), folder / name) for name in corners]
-    for name, nodes in ((MATRIX, MATRIX_STRIKE), (DICE, DICE_STRIKE)):
+    for name, nodes in STRIKES:
         for bit in (0, 1):
-            calls.append(lambda name=name, nodes=nodes, bit=bit: strike(name, nodes, bit, folder / f"{name}_strike{bit}"))
+            run = folder / f"{name}_{'_'.join(nodes)}_{bit}"
+            calls.append(lambda name=name, nodes=nodes, bit=bit, run=run: strike(name, nodes, bit, run))
     with ThreadPoolExecutor(len(calls)) as pool:
         results = list(pool.map(lambda call: call(), calls))
     return results[: len(corners)], results[len(corners) :]
@@ -217,11 +219,14 @@ def report(sizings, strikes):
             "  charge (fC): " + " ".join(f"{node}={found['charge'][node] * 1e15:.2f}" for node in nodes),
             "  peak excursion (V): " + " ".join(f"{node}={found['excursion'][node]:.3f}" for node in nodes),
             f"  largest other excursion (V): {worst}={others[worst]:.3f}",
-            f"  Q past VDD/2 for {found['q_wrong']:.3f} ns, {recovery}",
+            f"  Q past VDD/2 for {found['q_wrong']:.3f} ns (largest Q excursion {found['excursion'][found['output']]:.3f} V), {recovery}",
             "  final (V): " + " ".join(f"{node}={found['final'][node]:.3f}" for node in ["Q", *nodes]),
         ]
         if found["unsettled"]:
             lines.append(f"  away from the stored value: {' '.join(found['unsettled'])}")
+    for name in dict.fromkeys(found["cell"] for found in strikes):
+        longest = max(found["q_wrong"] for found in strikes if found["cell"] == name)
+        lines += ["", f"{name}: longest time Q spent past VDD/2 in these strikes {longest:.3f} ns"]
     return lines
 
 

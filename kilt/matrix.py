@@ -135,8 +135,8 @@ def matrix_nets(wiring):
 
 def cell_nets(wiring):
     """matrix_nets with the four blocks around the matrix as nodes of their own: the two GATE
-    chains, the D inverter and the Q inverter. Node ak stands for ek, the gates between them and
-    ak itself, so its chain's gate_b and gate_bb, d_b and, for a1, e1 reach it."""
+    chains, the D inverter and the Q C-element. Node ak stands for ek, the gates between them and
+    ak itself, so its chain's gate_b and gate_bb, d_b and, for a1 and a3, e1 and e3 reach it."""
     nets = dict(matrix_nets(wiring))
     nets["GATE"] = ("chain1", frozenset({"chain1", "chain2"}))
     for chain, rows in (("chain1", ("a1", "a2")), ("chain2", ("a3", "a4"))):
@@ -145,9 +145,30 @@ def cell_nets(wiring):
         nets[f"gate_bb{number}"] = (chain, frozenset({chain, *rows}))
     nets["d_b"] = ("data", frozenset({"data", "a1", "a2", "a3", "a4"}))
     nets["e1"] = ("a1", frozenset({"a1", "output"}))
+    nets["e3"] = ("a3", frozenset({"a3", "output"}))
     return nets
 
 
+def row_nets(wiring):
+    """The nets of the drawn row: the GATE chains, the D inverter and the eight transmission gates
+    are one block (inputs) and the Q C-element another (output), and every C-element of columns b
+    to e is a node of its own. ak lives in the inputs block, and ek reaches it through its feedback
+    gate; e1 and e3 also reach the output."""
+    nets = {}
+    for column in COLUMNS:
+        for row, pair in enumerate(wiring[column]):
+            driven = node(column, row)
+            for index in pair:
+                source = node(previous(column), index)
+                origin = "inputs" if source[0] == "a" else source
+                nets.setdefault(source, (origin, {origin}))[1].add(driven)
+    for row in range(ROWS):
+        last = node("e", row)
+        nets[last] = (last, {last, "inputs"} | ({"output"} if row in (0, 2) else set()))
+    return {name: (source, frozenset(pins)) for name, (source, pins) in nets.items()}
+
+
+ROW_ENDS = ("inputs", "output")
 MOST_NODES = 20
 
 
@@ -246,9 +267,10 @@ def scan_separations(seed, count, limit):
 def separation_report(wiring):
     """Lines that give each separation of a wiring with an order that reaches it."""
     lines = []
-    for label, nets in (("matrix", matrix_nets(wiring)), ("cell", cell_nets(wiring))):
+    models = (("matrix", matrix_nets(wiring), (None, None)), ("cell", cell_nets(wiring), (None, None)), ("row", row_nets(wiring), ROW_ENDS))
+    for label, nets, ends in models:
         for passing, what in ((False, "crossing a line between two neighbouring nodes"), (True, "passing a node, but for the node's own output")):
-            width, order, counts = separation(nets, passing)
+            width, order, counts = separation(nets, passing, ends)
             lines.append(f"{label} {'passing' if passing else 'crossing'} {width}: least over every order of the most nets {what}")
             lines.append(f"  order {' '.join(order)}")
             lines.append(f"  counts {' '.join(str(value) for value in counts)}")

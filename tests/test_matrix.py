@@ -247,15 +247,21 @@ def test_separations_of_the_committed_wiring(wiring):
     assert matrix.separation(matrix.matrix_nets(wiring))[0] == 9
     assert matrix.separation(matrix.matrix_nets(wiring), passing=True)[0] == 7
     nets = matrix.cell_nets(wiring)
-    assert len(nets) == 16 + 7
+    assert len(nets) == 16 + 8
     assert matrix.separation(nets)[0] == 10
     assert matrix.separation(nets, passing=True)[0] == 8
+    row = matrix.row_nets(wiring)
+    assert len(row) == 20
+    assert row["a1"][0] == "inputs" and {"inputs", "output"} <= row["e3"][1] and "output" not in row["e2"][1]
+    width, order, _ = matrix.separation(row, ends=matrix.ROW_ENDS)
+    assert (width, order[0], order[-1]) == (9, "inputs", "output")
+    assert matrix.separation(row, passing=True, ends=matrix.ROW_ENDS)[0] == 8
 
 
 def test_separation_command(tmp_path, capsys):
     assert matrix.main(["--separation", str(SCHEMATIC)]) == 0
     printed = capsys.readouterr().out
-    assert "matrix crossing 9:" in printed and "cell passing 8:" in printed
+    assert "matrix crossing 9:" in printed and "cell passing 8:" in printed and "row crossing 9:" in printed
     garbled = tmp_path / "garbled.spice"
     garbled.write_text(SCHEMATIC.read_text().replace("* matrix wiring ends", ""))
     assert matrix.main(["--separation", str(garbled)]) == 1

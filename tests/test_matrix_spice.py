@@ -10,12 +10,12 @@ def runs(tmp_path_factory):
     """Every run of this file at once, one ngspice process each; the figures print under pytest -s."""
     sizings, strikes = latchsim.everything(tmp_path_factory.mktemp("latchsim"), CORNERS)
     print("\n" + "\n".join(latchsim.report(sizings, strikes)))
-    return {found["corner"]: found for found in sizings}, {(found["cell"], found["bit"]): found for found in strikes}
+    return {found["corner"]: found for found in sizings}, {(found["cell"], found["nodes"], found["bit"]): found for found in strikes}
 
 
 def test_transistor_count():
-    # 4 GATE inverters, the D inverter, 8 transmission gates, 15 C-elements, the ISST and the Q inverter
-    assert latchsim.transistors(latchsim.MATRIX) == 8 + 2 + 16 + 60 + 8 + 2
+    # 4 GATE inverters, the D inverter, 8 transmission gates, 15 C-elements, the ISST and the Q C-element
+    assert latchsim.transistors(latchsim.MATRIX) == 8 + 2 + 16 + 60 + 8 + 8
     assert latchsim.transistors(latchsim.DICE) == 26
 
 
@@ -48,7 +48,7 @@ def test_injected_charge(runs):
 
 @pytest.mark.parametrize("bit", (0, 1))
 def test_matrix_triple_recovers(runs, bit):
-    found = runs[1][(latchsim.MATRIX, bit)]
+    found = runs[1][(latchsim.MATRIX, ("a1", "b2", "c3"), bit)]
     assert found["before"] == []
     # struck nodes must pass mid-rail, or the recovery proves nothing
     assert all(found["excursion"][node] > 0.5 * found["vdd"] for node in found["nodes"])
@@ -58,10 +58,20 @@ def test_matrix_triple_recovers(runs, bit):
 
 @pytest.mark.parametrize("bit", (0, 1))
 def test_dice_pair_flips(runs, bit):
-    found = runs[1][(latchsim.DICE, bit)]
+    found = runs[1][(latchsim.DICE, ("x1", "x3"), bit)]
     assert found["before"] == []
     assert "Q" in found["unsettled"]
     assert found["verdict"] == found["switch"] == "unrecovered"
+
+
+@pytest.mark.parametrize("bit", (0, 1))
+@pytest.mark.parametrize("node", ("a1", "e1"))
+def test_matrix_single_strike_keeps_q(runs, node, bit):
+    found = runs[1][(latchsim.MATRIX, (node,), bit)]
+    assert found["before"] == []
+    assert found["excursion"][node] > 0.5 * found["vdd"]
+    assert found["q_wrong"] == 0
+    assert found["verdict"] == "recovered"
 
 
 # missing and garbled inputs

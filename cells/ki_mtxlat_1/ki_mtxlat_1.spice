@@ -2,7 +2,8 @@
 
 * a1 to a4 hold D inverted, written from d_b through the input gates
 * while GATE is high and fed back from e1 to e4 while it is low; each
-* column inverts, so e1 to e4 follow a1 to a4. Q is inverted from e1.
+* column inverts, so e1 to e4 follow a1 to a4. Q is an inverting
+* C-element on e1 and e3, which no single strike moves together.
 
 .SUBCKT kilt_ce2 Y A B VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
@@ -30,6 +31,20 @@ MP3 feed_p Y VSS VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 *.PININFO A:B Y:B EN:I EN_B:I VDD:B VSS:B
 MN0 Y EN A VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MP0 Y EN_B A VDD sg13_lv_pmos m=1 w=640.00n l=130.00n ng=1
+.ENDS
+
+.SUBCKT kilt_ce2_out Y A B VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+* two stacks of twice the width of kilt_inv_2's devices, so Q keeps the
+* drive of an inverter; no keeper, because A and B agree in every settled state
+MP0 pstack0 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1 Y B pstack0 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP2 pstack1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP3 Y B pstack1 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN1 Y B nstack0 VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN0 nstack0 A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN3 Y B nstack1 VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MN2 nstack1 A VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
 .ENDS
 
 .SUBCKT kilt_inv Y A VDD VSS
@@ -79,5 +94,5 @@ xe2 e2 d1 d4 VDD VSS kilt_ce2
 xe3 e3 d2 d3 VDD VSS kilt_ce2
 xe4 e4 d3 d4 VDD VSS kilt_ce2
 * matrix wiring ends
-xout Q e1 VDD VSS kilt_inv_2
+xout Q e1 e3 VDD VSS kilt_ce2_out
 .ENDS
