@@ -15,7 +15,7 @@ CONFIG := signoff/kilt.toml
 # a cell is drawn once its folder holds a layout macro
 CELLS := $(patsubst cells/%/,%,$(sort $(dir $(wildcard cells/*/*.rb))))
 REFERENCE := sg13g2_dlhq_1
-LAYOUT_LIBRARY := layout/row.rb layout/devices.rb
+LAYOUT_LIBRARY := $(wildcard layout/*.rb)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)

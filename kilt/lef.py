@@ -17,6 +17,7 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 METAL1_TEXT = (8, 25)
 METAL2 = (10, 0)
+METAL3 = (30, 0)
 BOUNDARY = (189, 4)
 
 TRACK_X = 0.48
@@ -178,7 +179,7 @@ def abstract(gds, cell_name, schematic):
         lines += [f"        RECT {left:.3f} {bottom:.3f} {right:.3f} {top:.3f} ;" for left, bottom, right, top in _rectangles(pins[name], dbu)]
         lines += ["    END", f"  END {name}"]
 
-    obstruction = {"Metal1": metal1 - used, "Metal2": _region(cell, layout, METAL2)}
+    obstruction = {"Metal1": metal1 - used, "Metal2": _region(cell, layout, METAL2), "Metal3": _region(cell, layout, METAL3)}
     if any(not region.is_empty() for region in obstruction.values()):
         lines.append("  OBS")
         for layer, region in obstruction.items():

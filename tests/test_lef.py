@@ -12,12 +12,14 @@ PADS = {"A": (0.30, 1.50, 0.66, 2.10), "Y": (0.78, 1.50, 1.14, 2.10)}
 LABELS = {"VSS": (0.48, 0.0), "VDD": (0.48, 3.78), "A": (0.48, 1.80), "Y": (0.96, 1.80)}
 
 
-def draw(folder, width=1.44, labels=LABELS, pads=PADS):
+def draw(folder, width=1.44, labels=LABELS, pads=PADS, upper=()):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(CELL)
     boundary, metal1, text = (layout.layer(*pair) for pair in ((189, 4), (8, 0), (8, 25)))
     cell.shapes(boundary).insert(db.DBox(0, 0, width, 3.78))
+    for layer, box in upper:
+        cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
 
     for box in [(0, -0.22, width, 0.22), (0, 3.56, width, 4.0), *pads.values()]:
         cell.shapes(metal1).insert(db.DBox(*box))
@@ -37,6 +39,15 @@ def test_abstract(tmp_path):
     pins = dict(re.findall(r"^  PIN (\S+)\n    DIRECTION (\S+) ;$", text, re.M))
     assert pins == {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
     assert "RECT 0.300 1.500 0.660 2.100 ;\n    END\n  END A" in text
+
+
+def test_upper_metal_obstructs(tmp_path):
+    upper = [((10, 0), (0.30, 0.60, 1.14, 0.80)), ((30, 0), (0.20, 2.40, 1.24, 2.60))]
+    text = lef.abstract(draw(tmp_path, upper=upper), CELL, SCHEMATIC)
+    obstruction = text[text.index("  OBS"):]
+    assert "LAYER Metal2 ;\n      RECT 0.300 0.600 1.140 0.800 ;" in obstruction
+    assert "LAYER Metal3 ;\n      RECT 0.200 2.400 1.240 2.600 ;" in obstruction
+    assert "Metal4" not in text
 
 
 def test_main(tmp_path):

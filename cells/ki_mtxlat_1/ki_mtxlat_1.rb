@@ -1,0 +1,194 @@
+# encoding: utf-8
+
+# usage: klayout -zz -r cells/ki_mtxlat_1/ki_mtxlat_1.rb -rd out=build/gds
+
+require_relative "../../layout/columns"
+
+NAME = "ki_mtxlat_1"
+WIDTH = 46.56
+ORIGIN = 400
+NARROW_N = 420
+NARROW_P = 640
+WIDE_N = 640
+WIDE_P = 1120
+FEED = 300
+# empty columns after each C-element pair and after the ISST: with fewer,
+# the nets of the matrix find no routing on seven tracks
+PAIR_GAP = 4
+
+layout, top = Row.start(NAME, WIDTH)
+sheet = Columns::Sheet.new(layout, top, ORIGIN)
+x = ->(column) { sheet.x(column) }
+n_top = Row::NMOS_BOTTOM + NARROW_N
+p_top = Row::PMOS_BOTTOM + NARROW_P
+every = (0...Columns::TRACK_Y.size).to_a
+low = [0, 1, 2]
+high = [3, 4, 5]
+below_top = (0..5).to_a
+
+# a drain strip across the gap, offered on the tracks given
+crossing = lambda do |net, column, rows, top_edge = p_top, bottom_edge = Row::NMOS_BOTTOM|
+  sheet.cross(column, bottom_edge == Row::NMOS_BOTTOM ? n_top : bottom_edge)
+  sheet.strip(net, column, rows, Row::NMOS_BOTTOM, top_edge)
+end
+
+# a region column whose NMOS and PMOS parts belong to different nets
+split = lambda do |lower, upper, column|
+  sheet.strip(lower, column, low, Row::NMOS_BOTTOM, n_top)
+  sheet.strip(upper, column, high, Row::PMOS_BOTTOM, p_top)
+end
+
+rails = lambda do |column, top_edge = p_top|
+  sheet.vss(column)
+  sheet.vdd(column, top_edge)
+end
+
+# GATE chain: gate_b from GATE, gate_bb from gate_b; the two inverters stand
+# apart on their own rails, joined under one pair of supply straps
+chain = lambda do |column, number|
+  gate_b = "gate_b#{number}"
+  gate_bb = "gate_bb#{number}"
+  sheet.pair(column, [NARROW_N], [NARROW_P])
+  sheet.pair(column + 4, [NARROW_N], [NARROW_P])
+  sheet.box(:metal1, sheet.x(column + 2) - Columns::STRIP, Row::NMOS_BOTTOM, sheet.x(column + 4) + Columns::STRIP, n_top)
+  sheet.box(:metal1, sheet.x(column + 2) - Columns::STRIP, Row::PMOS_BOTTOM, sheet.x(column + 4) + Columns::STRIP, p_top)
+  rails.call(column + 3)
+  crossing.call(gate_b, column, below_top)
+  crossing.call(gate_bb, column + 6, below_top)
+  sheet.gate_top("GATE", column + 1, p_top)
+  sheet.gate_top(gate_b, column + 5, p_top)
+end
+
+# two transmission gates per chain: in each half the NMOS of the feedback
+# gate and the PMOS of the input gate share one poly column (gate_b), and
+# the other two share the next (gate_bb)
+gates = lambda do |column, number, nodes|
+  nodes.each_with_index do |(stored, fed), half|
+    left = column + 6 * half
+    sheet.pair(left, [NARROW_N, NARROW_N], [NARROW_P, NARROW_P])
+    split.call(fed, "d_b", left)
+    crossing.call(stored, left + 2, below_top)
+    split.call("d_b", fed, left + 4)
+    sheet.gate_top("gate_b#{number}", left + 1, p_top)
+    sheet.gate_top("gate_bb#{number}", left + 3, p_top)
+  end
+end
+
+# C-elements: the input next to the rail is contacted in the gap, the one
+# next to the output above the PMOS
+celement = lambda do |column, output, first, second, mirrored|
+  sheet.pair(column, [NARROW_N, NARROW_N], [NARROW_P, NARROW_P])
+  ends = mirrored ? [column + 4, column] : [column, column + 4]
+  gates = mirrored ? [column + 3, column + 1] : [column + 1, column + 3]
+  rails.call(ends[0])
+  sheet.stub(column + 2, :nmos)
+  crossing.call(output, ends[1], below_top)
+  sheet.gate_gap(first, gates[0], n_top)
+  sheet.gate_top(second, gates[1], p_top)
+end
+
+pair = lambda do |column, left, right|
+  celement.call(column, *left, true)
+  celement.call(column + 4, *right, false)
+end
+
+# GATE pin at the left end, on a poly run in the gap to the first chain's
+# input; the router takes GATE from that gate's contact above the PMOS
+gate_pin = RBA::Box.new(110, 400, sheet.x(0) + 185, 3380)
+sheet.contact_poly(0, Columns::GAP_CONTACT)
+sheet.box(:gatpoly, sheet.x(0), Columns::GAP_CONTACT - Columns::POLY_HALF, sheet.x(3) + Columns::POLY_HALF, Columns::GAP_CONTACT + Columns::POLY_HALF)
+Row.pin(layout, top, "GATE", gate_pin)
+sheet.keep_clear(gate_pin.left, gate_pin.bottom, gate_pin.right, gate_pin.top)
+chain.call(2, 1)
+
+# D inverter: its gate turns back over the rail column to the D pin
+data = 10
+wide_n_top = Row::NMOS_BOTTOM + WIDE_N
+wide_p_top = Row::PMOS_BOTTOM + WIDE_P
+sheet.chain(:nmos, data, [WIDE_N])
+sheet.chain(:pmos, data, [WIDE_P])
+sheet.around(:gatpoly, data + 1, Columns::POLY_HALF, wide_n_top, Row::PMOS_BOTTOM)
+rails.call(data, wide_p_top)
+sheet.contact_poly(data, 1680)
+sheet.box(:gatpoly, sheet.x(data), 1680 - Columns::POLY_PAD, sheet.x(data + 1) + Columns::POLY_HALF, 1680 + Columns::POLY_PAD)
+d_pin = RBA::Box.new(sheet.x(data) - 185, 1300, sheet.x(data) + 185, 1880)
+Row.pin(layout, top, "D", d_pin)
+sheet.keep_clear(d_pin.left, d_pin.bottom, d_pin.right, d_pin.top)
+sheet.around(:metal1, data + 2, Columns::STRIP, wide_n_top, Row::PMOS_BOTTOM)
+sheet.strip("d_b", data + 2, every, Row::NMOS_BOTTOM, wide_p_top)
+
+at = data + 4
+gates.call(at, 1, [%w[a1 e1], %w[a2 e2]])
+at += 12
+chain.call(at, 2)
+at += 8
+gates.call(at, 2, [%w[a3 e3], %w[a4 e4]])
+at += 12
+
+# ISST (b4 from a2 and a4): main stacks, then the feedback pair on 0.30 um
+# devices, whose last region is VDD for the NMOS and VSS for the PMOS and so
+# runs on to straps of its own on either side
+isst = at
+sheet.pair(isst, [NARROW_N, NARROW_N], [NARROW_P, NARROW_P])
+crossing.call("b4", isst, below_top)
+sheet.gate_top("a4", isst + 1, p_top)
+sheet.strip("stack_n", isst + 2, [0, 1], Row::NMOS_BOTTOM, n_top)
+sheet.strip("stack_p", isst + 2, [4, 5], Row::PMOS_BOTTOM, p_top)
+sheet.gate_gap("a2", isst + 3, n_top)
+rails.call(isst + 4)
+feed_n_top = Row::NMOS_BOTTOM + FEED
+feed_p_top = Row::PMOS_BOTTOM + FEED
+sheet.pair(isst + 6, [FEED, FEED], [FEED, FEED])
+split.call("stack_n", "stack_p", isst + 6)
+[isst + 6, isst + 8].each { |column| %i[nmos pmos].each { |kind| sheet.stub(column, kind) } }
+sheet.stub(isst + 10, :pmos)
+sheet.box(:metal1, sheet.x(isst + 10) - Columns::STRIP, Row::NMOS_BOTTOM, sheet.x(isst + 12) + Columns::STRIP, feed_n_top)
+sheet.gate_top("a4", isst + 7, feed_p_top)
+sheet.gate_gap("b4", isst + 9, feed_n_top)
+sheet.widen(:nmos, isst + 10, isst + 12, FEED)
+sheet.widen(:pmos, isst + 10, isst + 14, FEED)
+sheet.around(:metal1, isst + 12, Columns::STRIP, feed_n_top, Row::HEIGHT)
+sheet.around(:metal1, isst + 14, Columns::STRIP, 0, Row::PMOS_BOTTOM)
+at = isst + 16 + PAIR_GAP
+
+# matrix C-elements in the order of the row separation
+[[%w[b3 a1 a2], %w[b2 a3 a4]], [%w[b1 a1 a3], %w[c4 b1 b3]], [%w[c2 b1 b4], %w[c3 b2 b4]],
+ [%w[c1 b2 b3], %w[e4 d3 d4]], [%w[e2 d1 d4], %w[d4 c2 c4]], [%w[e3 d2 d3], %w[e1 d1 d2]],
+ [%w[d3 c3 c4], %w[d2 c1 c3]]].each do |left, right|
+  pair.call(at, left, right)
+  at += 10 + PAIR_GAP
+end
+celement.call(at, "d1", "c1", "c2", false)
+at += 6
+
+# Q C-element: two stacks on each side of a widened output region. The inner
+# inputs (e3) are joined by poly in the gap under the output strip; e1
+# reaches the outer gates on both sides.
+out = at
+sheet.pair(out, [WIDE_N, WIDE_N], [WIDE_P, WIDE_P])
+sheet.pair(out + 6, [WIDE_N, WIDE_N], [WIDE_P, WIDE_P])
+rails.call(out, wide_p_top)
+rails.call(out + 10, wide_p_top)
+[:nmos, :pmos].each do |kind|
+  bottom = kind == :nmos ? Row::NMOS_BOTTOM : Row::PMOS_BOTTOM
+  width = kind == :nmos ? WIDE_N : WIDE_P
+  sheet.box(:activ, sheet.x(out + 4), bottom, sheet.x(out + 6), bottom + width)
+  sheet.box(:metal1, sheet.x(out + 4) - Columns::STRIP, bottom, sheet.x(out + 6) + Columns::STRIP, bottom + width)
+end
+sheet.around(:metal1, out + 5, Columns::STRIP, wide_n_top, Row::PMOS_BOTTOM)
+sheet.box(:gatpoly, sheet.x(out + 3), Columns::GAP_CONTACT - Columns::POLY_PAD, sheet.x(out + 7), Columns::GAP_CONTACT - Columns::POLY_PAD + 130)
+sheet.gate_gap("e3", out + 3, wide_n_top)
+sheet.gate_gap("e1", out + 1, wide_n_top)
+sheet.gate_gap("e1", out + 9, wide_n_top)
+q_pin = RBA::Box.new(sheet.x(out + 4) - Columns::STRIP, Row::NMOS_BOTTOM, sheet.x(out + 6) + Columns::STRIP, wide_n_top)
+Row.pin(layout, top, "Q", q_pin)
+sheet.keep_clear(q_pin.left, q_pin.bottom, q_pin.right, q_pin.top)
+sheet.keep_clear(q_pin.left, Row::PMOS_BOTTOM, q_pin.right, wide_p_top)
+
+right_edge = sheet.x(out + 10) + Columns::REGION_EDGE + 110
+raise "#{NAME} needs #{right_edge} nm, more than its #{WIDTH} um" if right_edge > (WIDTH * 1000).round
+sheet.route(2..(out + 10))
+
+Devices.name_variants(layout, top, sheet.placed)
+
+Row.write(layout, top, $out || "build/gds")
