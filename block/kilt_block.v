@@ -1,11 +1,12 @@
 // Demonstration block: every KILT row cell beside the triplicated sg13g2_dlhq_1 bank
 
-module kilt_block (gate, d, a_in, b_in, c_in, q, q_dice, a_clean, b_clean, c_clean, agree);
+module kilt_block (gate, d, a_in, b_in, c_in, q, q_dice, q_matrix, a_clean, b_clean, c_clean, agree);
   input gate;
   input [3:0] d;
   input a_in, b_in, c_in;
   output [3:0] q;
   output [3:0] q_dice;
+  output [3:0] q_matrix;
   output a_clean, b_clean, c_clean, agree;
 
   // SET filters on two inputs
@@ -24,7 +25,7 @@ module kilt_block (gate, d, a_in, b_in, c_in, q, q_dice, a_clean, b_clean, c_cle
   // data into the bank
   wire [3:0] data = d ^ {4{a_clean & b_clean}};
 
-  // triplicated bank with majority voters, and the DICE bank beside it
+  // triplicated bank with majority voters, and the DICE and matrix banks beside it
   genvar index;
   generate
     for (index = 0; index < 4; index = index + 1) begin : bank
@@ -34,8 +35,9 @@ module kilt_block (gate, d, a_in, b_in, c_in, q, q_dice, a_clean, b_clean, c_cle
       (* keep *) sg13g2_dlhq_1 copy_third (.D(data[index]), .GATE(gate), .Q(third));
       assign q[index] = (first & second) | (second & third) | (first & third);
 
-      // the DICE latch of the same bit, on the same enable
+      // the DICE and matrix latches of the same bit, on the same enable
       ki_dicelat_1 hardened (.D(data[index]), .GATE(gate), .Q(q_dice[index]));
+      ki_mtxlat_1 matrix (.D(data[index]), .GATE(gate), .Q(q_matrix[index]));
     end
   endgenerate
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the findings of the design review of the KILT architecture (R1 to R15), which was made against the requirements alone, and each finding was fixed in the architecture. Cases S1 and S2 were raised later from a reading of the architecture, and their rules will be followed by the parts of the work that build the affected benches. Findings R16 to R19 come from the review of the architecture's later changes, R20 to R23 from the review of the matrix latch and the switch-level analysis, and R24 to R26 from the review of the constraint definitions and their cost.
+The table keeps the findings of the design review of the KILT architecture (R1 to R15), which was made against the requirements alone, and each finding was fixed in the architecture. Cases S1 and S2 were raised later from a reading of the architecture, and their rules will be followed by the parts of the work that build the affected benches. Findings R16 to R19 come from the review of the architecture's later changes, R20 to R23 from the review of the matrix latch and the switch-level analysis, R24 to R26 from the review of the constraint definitions and their cost, and R27 to R31 from the review of Metal3 inside a cell and of the strike benches.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - Two chain inverters drawn side by side put the NMOS drains of gate_b1 and gate_b2 about 0.8 um apart, and a pair strike on them writes D into a1 to a4.
      - high
      - Control nodes go into the adjacency deck, the pair strikes and the switch-level pair upsets, and the two chains are drawn more than the adjacency radius apart.
-     - Partly. The switch-level bench upsets every pair of control nodes and every control node with a storage node. tests/test_switchlevel.py (test_matrix_both_chains_struck_together) finds each chain recovered alone and gate_b1 with gate_b2 unrecovered. The distance between the chains comes with the layout of ki_mtxlat_1, which is not drawn (README, ki_mtxlat_1 in one row).
+     - Partly. The switch-level bench upsets every pair of control nodes and every control node with a storage node. tests/test_switchlevel.py (test_matrix_both_chains_struck_together) finds each chain recovered alone and gate_b1 with gate_b2 unrecovered. In the layout of ki_mtxlat_1 the first chain stands at columns 2 to 8 and the second at columns 26 to 32 of the macro's grid (0.255 um a column), with both transmission-gate pairs and the D inverter between them. The nearest drains of the two chains, gate_bb1 at column 8 and gate_b2 at column 26, are 4.29 um apart edge to edge (from 2.59 um to 6.88 um), so every pair of their sensitive drains lies beyond the 1.5 um radius. The adjacency deck that measures it on the built GDS is not written yet.
    * - R23 Static current of the six-transistor ISST in reachable hold states
      - A late GATE edge leaves hold states in which the ISST inputs disagree, and the textbook core then draws 49 to 85 uA until floating nodes leak away.
      - low
@@ -152,3 +152,28 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - medium
      - Clocked cells measure the push-out on the clock to Q delay, and latches keep D to Q.
      - Partly. kilt/characterise.py takes the push-out from the edge of the pin that pushout_pin names, which is D for a latch and the clock for any other sequential kind. No flip-flop is built yet, so the clock branch has not run.
+   * - R27 A Q glitch counted as holding
+     - A 100 fC strike on a1 or e1 of the matrix latch, or on x2 of the DICE latch, moves Q past VDD/2 for a few hundred picoseconds while the cell keeps its data, and a rule that judges Q only 5 ns later counts the case as held.
+     - high
+     - A case holds only if Q never crosses VDD/2. Each hardened latch drives Q from an inverting C-element on two like-valued storage nodes that no single strike moves together (e1 and e3, x2 and x4).
+     - Partly. ki_mtxlat_1 drives Q from a C-element on e1 and e3. ``python -m kilt.latchsim`` strikes a1 and e1 alone with 100 fC on the schematic at typ, and tests/test_matrix_spice.py (test_matrix_single_strike_keeps_q) requires Q never to cross VDD/2 there. ki_dicelat_1 still drives Q from an inverter on x2, and the strike bench that applies the rule to every case is not written yet.
+   * - R28 A strike bench that finds no node passes its rows
+     - A node finder that returns a short or empty list makes the strike bench print zero misses.
+     - medium
+     - The bench prints nodes_struck and stops with an error when it finds fewer storage or control nodes than the cell's description lists.
+     - Not covered yet. The strike bench is not written.
+   * - R29 No source for each node's Qcrit in the multiple-node strikes
+     - The pairs and triples strike at twice each node's Qcrit, which only the single-strike bench finds, and benches run in no stated order.
+     - medium
+     - The pairs and triples are part of the same bench, which finds each Qcrit once.
+     - Not covered yet. The strike bench is not written.
+   * - R30 The adjacency deck measured storage nodes only
+     - A pair strike on the two GATE chains (finding R22) would never be struck, and a control node's sensitive drains do not follow the stored value.
+     - low
+     - Control nodes are in the deck, with sensitive drains from their own hold level, and a test layout with two chain inverters 0.8 um apart must come out adjacent.
+     - Not covered yet. The adjacency deck is not written.
+   * - R31 The pin rule claimed a coverage it does not give
+     - The flow's tracks fall on seven x and eight y offsets of a placed cell, and a 0.52 um square pin holds an on-track Via1 at about 43% of placements, not all.
+     - low
+     - No coverage is claimed, and the routed check judges pin access.
+     - doc/row.rst (Pins) says what the LEF generator's rule gives on the cell's own grid and that it is not the flow's. The routed block places and routes four ki_mtxlat_1, whose pins are near the ends of a 46.56 um cell with Metal1 to Metal3 obstructed over its interior, and the routed check of ``signoff run`` passes on it.

@@ -64,7 +64,11 @@ Apart from the rails and ties, which run to the cell sides, Activ keeps at least
 Pins
 ----
 
-Every pin is a Metal1 shape in the top cell, drawn on Metal1 (8/0) and Metal1 pin (8/2) with its label on Metal1 text (8/25). No other label is placed in the top cell. Each signal pin covers at least one crossing of a Metal2 track (x = 0.48 k) and a Metal1 track (y = 0.42 j) with a window of 0.29 by 0.21 um around it, in either orientation. The window holds a 0.19 um Via1 with 0.05 um of Metal1 on two opposite sides (V1.c1) and 0.01 um on the others (V1.c). The LEF generator refuses a signal pin without such a window. Metal2 may be used inside a cell and then appears as an obstruction in the LEF. Metal3 and above are left to the router.
+Every pin is a Metal1 shape in the top cell, drawn on Metal1 (8/0) and Metal1 pin (8/2) with its label on Metal1 text (8/25). No other label is placed in the top cell. The flow keeps the platform's own routing tracks, counted from the die origin (Metal1 every 0.48 um in y, Metal2 every 0.42 um in x). These fall on seven x offsets and eight y offsets of a placed cell, so no pin of a practical size covers a track crossing at every placement, and the routed check of ``signoff`` is what judges pin access. The LEF generator refuses a signal pin that has no room for a Via1 (a window of 0.29 by 0.21 um, in either orientation, which holds a 0.19 um Via1 with 0.05 um of Metal1 on two opposite sides (V1.c1) and 0.01 um on the others (V1.c)) centred on the cell's own grid of x = 0.48 k and y = 0.42 j. That grid is not the flow's, so the rule only makes every pin large enough for a via at a fixed place in the cell.
+
+Metal2 may be used inside a cell and then appears as an obstruction in the LEF. Metal3 is left to the router, except in ki_mtxlat_1, whose netlist needs more wires along the row than Metal1 and Metal2 carry; there every Metal3 shape is an obstruction too. The platform's power grid drops via stacks onto the rails with Metal2 and Metal3 pads as wide as the rail, so a cell's own Metal2 and Metal3 stay between y = 0.43 um and y = 3.35 um, and the LEF generator refuses a cell that leaves that band. Metal4 and above are never used in a cell.
+
+The crossings on that grid where each pin has room for its Via1 are below (first one found, in um).
 
 .. list-table:: Pin crossings
    :header-rows: 1
@@ -90,3 +94,47 @@ Every pin is a Metal1 shape in the top cell, drawn on Metal1 (8/0) and Metal1 pi
    * - ki_isst_1
      - Y
      - 4.80, 2.52
+   * - ki_dicelat_1
+     - D
+     - 0.48, 1.68
+   * - ki_dicelat_1
+     - GATE
+     - 2.40, 1.68
+   * - ki_dicelat_1
+     - Q
+     - 12.00, 1.68
+   * - ki_mtxlat_1
+     - GATE
+     - 0.48, 0.84
+   * - ki_mtxlat_1
+     - D
+     - 2.88, 1.68
+   * - ki_mtxlat_1
+     - Q
+     - 45.12, 0.84
+
+Column grid
+-----------
+
+ki_mtxlat_1 is laid out by layout/columns.rb on columns 0.255 um apart, half the gate pitch of a shared strip. Source and drain contacts fall on even columns and gates on odd ones, and a break in the diffusion costs one empty column (0.21 um of field, Act.b). Its own nets run on Metal2 and Metal3 over seven tracks at y = 0.53, 0.94, 1.35, 1.76, 2.17, 2.58 and 2.99 um, 0.41 um apart, and layout/tracks.rb routes them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin of a net
+     - Via1 lands on
+     - Used where
+   * - Drain strip across the gap
+     - any track from 0 to 5 on a 0.29 by 0.21 um pad on the strip
+     - a gate output whose NMOS and PMOS drains share the net
+   * - Strip over one diffusion only
+     - tracks 0 to 2 (NMOS) or 3 to 5 (PMOS), the strip grown to the pad
+     - a column whose NMOS and PMOS regions carry different nets
+   * - Gate contact in the gap
+     - track 2 or 3 on a 0.29 um Metal1 box, the contact at y = 1.56 um
+     - a gate whose neighbouring columns have no Metal1 in the gap
+   * - Gate contact above the PMOS
+     - track 6 on a 0.29 by 0.42 um box, the contact at y = 3.17 um
+     - a gate beside a drain strip, over a PMOS no higher than 2.70 um
+
+Two nets never hold neighbouring columns of one track on one layer, so every pair of Metal2 or Metal3 shapes keeps 0.21 um (Mn.b). Two nets never put the same kind of via on neighbouring tracks of one column either. Magic reads Via1 and Via2 through a closing of 0.21 um, which would join two such cuts into one contact and short the nets, although the kit's KLayout LVS keeps them apart. Every Metal2 and Metal3 piece spans three columns or two tracks, for the area of 0.144 um\ :sup:`2` (M2.d, M3.d). The nets negotiate for the grid as in PathFinder: every net is routed again in each round against the others, and nodes that two nets share grow dearer, until no node is shared.

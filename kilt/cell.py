@@ -27,6 +27,7 @@ class Cell:
     data: str = ""
     enable: str = ""
     area: float = 0.0
+    settle: float = 0.6
     nets: list = field(default_factory=list)
 
     def node(self, port, copy=""):
@@ -90,11 +91,16 @@ def load_cell(description, netlist, lef=None):
             data=table.get("data", ""),
             enable=table.get("enable", ""),
             area=read_area(lef),
+            settle=float(table.get("settle_ns", 0.6)),
         )
     except KeyError as error:
         raise CellError(f"{description}: no {error.args[0]}") from error
+    except (TypeError, ValueError) as error:
+        raise CellError(f"{description}: unreadable settle_ns ({error})") from error
     except SpiceError as error:
         raise CellError(str(error)) from error
+    if not cell.settle > 0:
+        raise CellError(f"{description}: settle_ns must be a positive time, not {cell.settle}")
     if kind == "celement" and len(cell.inputs) != 2:
         raise CellError(f"{description}: a C-element has two inputs")
     if kind == "latch" and {cell.data, cell.enable} != set(cell.inputs):

@@ -59,10 +59,10 @@ def edge_step(slew, load):
     return max(0.002, min(ramp(slew), 0.03 + 4.0 * load) / 10)
 
 
-def settle_time(load, where):
-    """Time allowed for the output to finish an edge into `load` pF."""
+def settle_time(load, where, unloaded=0.6):
+    """Time allowed for the output to finish an edge into `load` pF, from `unloaded` ns at no load."""
     scale = 1.0 if where.process == "tt" and where.vdd >= 1.2 else 1.6
-    return scale * (0.6 + 16.0 * load)
+    return scale * (unloaded + 16.0 * load)
 
 
 # waveforms
@@ -280,11 +280,11 @@ def latch_enable_arc(cell, where):
     return build
 
 
-def arc_points(where, related, build, slews, loads):
+def arc_points(where, related, build, slews, loads, unloaded=0.6):
     points, edges = [], []
     for slew in slews:
         for load in loads:
-            sources, point_edges, stop = build(ramp(slew), settle_time(load, where))
+            sources, point_edges, stop = build(ramp(slew), settle_time(load, where, unloaded))
             points.append(Point(f"{related} slew {slew} load {load}", sources, stop, edge_step(slew, load), load))
             edges.append(point_edges)
     return points, edges
@@ -298,7 +298,7 @@ def arc_job(cell, where, folder, related, slews=SLEWS, loads=LOADS):
         build = latch_data_arc(cell, where)
     else:
         build = latch_enable_arc(cell, where)
-    points, edges = arc_points(where, related, build, slews, loads)
+    points, edges = arc_points(where, related, build, slews, loads, cell.settle)
     waves = job.simulate(points, probes_for(cell, cell.inputs))
     tables = {side: {name: [[0.0] * len(loads) for _ in slews] for name in ("delay", "transition", "energy")} for side in ("rise", "fall")}
     capacitance = {}
@@ -532,12 +532,17 @@ def constraint_point(cell, where, rising, data_slew, enable_slew, separation, wi
 
 
 def classify(cell, where, wave, rising, delay):
-    """CAPTURED, KEPT or MIXED from the final levels, with a capture pushed out more than 20% counted as MIXED."""
+    """CAPTURED, KEPT or MIXED from the final levels, with a capture pushed out more than 20% counted as
+    MIXED, and a keep in which Q moved by half its swing or more on the way counted as MIXED too."""
     new = 1 if rising else 0
     levels = final_levels(cell, wave)
     if not measure.settled(levels, stored_levels(cell, new), where.vdd):
         return CAPTURED if pushout_delay(cell, where, wave, rising)[0] <= PUSHOUT * delay else MIXED
     if not measure.settled(levels, stored_levels(cell, 1 - new), where.vdd):
+        # a glitch on Q reaches whatever Q drives, so it is no keep even when the latch recovers
+        q = np.asarray(wave[f"v({cell.node(cell.output)})"])
+        if np.max(np.abs(q - (1 - new) * where.vdd)) >= where.vdd / 2:
+            return MIXED
         return KEPT
     return MIXED
 

@@ -20,6 +20,10 @@ METAL2 = (10, 0)
 METAL3 = (30, 0)
 BOUNDARY = (189, 4)
 
+# the platform's power grid lands via stacks with Metal2 and Metal3 pads as
+# wide as the rails, so a cell's own Metal2 and Metal3 stay between these
+UPPER_METAL_BAND = (0.43, 3.35)
+
 TRACK_X = 0.48
 TRACK_Y = 0.42
 VIA1_WINDOW = (0.29, 0.21)
@@ -102,8 +106,7 @@ def on_track(pin_metal, dbu):
     return None
 
 
-def abstract(gds, cell_name, schematic):
-    """The LEF text of one cell."""
+def _read(gds, cell_name):
     if not Path(gds).is_file():
         raise LefError(f"no GDS {gds}")
     layout = db.Layout()
@@ -114,7 +117,32 @@ def abstract(gds, cell_name, schematic):
     cell = layout.cell(cell_name)
     if cell is None:
         raise LefError(f"{gds} has no cell {cell_name}")
+    return layout, cell
+
+
+def check_upper_metal(layout, cell):
+    """Refuses Metal2 or Metal3 outside the band that the power grid's via stacks leave free."""
+    low, high = (round(edge / layout.dbu) for edge in UPPER_METAL_BAND)
+    for name, layer in (("Metal2", METAL2), ("Metal3", METAL3)):
+        region = _region(cell, layout, layer)
+        if region.is_empty():
+            continue
+        frame = region.bbox()
+        if frame.bottom < low or frame.top > high:
+            raise LefError(f"{cell.name}: {name} spans y = {frame.bottom * layout.dbu:.3f} to {frame.top * layout.dbu:.3f} um, "
+                           f"outside {UPPER_METAL_BAND[0]} to {UPPER_METAL_BAND[1]} um")
+
+
+def upper_metal_in_band(gds, cell_name):
+    layout, cell = _read(gds, cell_name)
+    check_upper_metal(layout, cell)
+
+
+def abstract(gds, cell_name, schematic):
+    """The LEF text of one cell."""
+    layout, cell = _read(gds, cell_name)
     dbu = layout.dbu
+    check_upper_metal(layout, cell)
 
     boundary = _region(cell, layout, BOUNDARY)
     if boundary.is_empty():

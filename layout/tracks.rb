@@ -285,23 +285,23 @@ module Tracks
     end
 
     # grows each Metal2 or Metal3 piece that is too short, along its track
-    # or, on Metal2, by one track up or down; returns the nodes of pieces
-    # that have no room to grow
+    # or, on Metal2, by one track up or down, into the nodes that other nets
+    # use least, so that a clash is negotiated like any other; returns the
+    # nodes of pieces that have no room to grow at all
     def widen(found)
       failed = []
       pieces(found).each do |layer, nodes|
         next if long_enough?(nodes)
-        options = growths(layer, nodes)
-        choice = options.find { |added| added.all? { |node, _| usable?(node) && others(found.net, node).zero? } }
-        if choice
-          choice.each do |node, from|
-            found.nodes << node
-            found.edges << [from, node]
-            @usage[node] << found.net
-          end
-        else
-          # the nodes it could grow into get dearer, so that other nets leave them
-          failed += nodes + options.flatten(1).map(&:first).select { |node| usable?(node) }
+        options = growths(layer, nodes).select { |added| added.all? { |node, _| usable?(node) } }
+        if options.empty?
+          failed += nodes
+          next
+        end
+        choice = options.min_by { |added| added.sum { |node, _| others(found.net, node) + @history[node] } }
+        choice.each do |node, from|
+          found.nodes << node
+          found.edges << [from, node]
+          @usage[node] << found.net
         end
       end
       failed

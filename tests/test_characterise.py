@@ -109,6 +109,24 @@ def test_cell_descriptions(tmp_path, extracted):
         load_cell(ROOT / "cells/ki_cel2_1/ki_cel2_1.toml", tmp_path / "absent.spice")
 
 
+def test_settle_allowance(tmp_path, extracted):
+    netlist = extracted / "ki_cel2_1.spice"
+    description = tmp_path / "ki_cel2_1.toml"
+    base = 'kind = "celement"\ninputs = ["A", "B"]\noutput = "Y"\n'
+    description.write_text(base)
+    assert load_cell(description, netlist).settle == 0.6
+    description.write_text(base + "settle_ns = 0.001\n")
+    assert load_cell(description, netlist).settle == 0.001
+    for value, message in (("0", "positive"), ("-1.2", "positive"), ('"long"', "unreadable settle_ns")):
+        description.write_text(base + f"settle_ns = {value}\n")
+        with pytest.raises(CellError, match=message):
+            load_cell(description, netlist)
+    assert load_cell(ROOT / "cells/ki_mtxlat_1/ki_mtxlat_1.toml", ROOT / "cells/ki_mtxlat_1/ki_mtxlat_1.spice").settle == 1.2
+    # typ at 1.20 V takes the allowance as it is, the other corners 1.6 times it
+    assert characterise.settle_time(0.1, TYP, 1.2) == pytest.approx(1.2 + 1.6)
+    assert characterise.settle_time(0.1, spice.corner("slow"), 1.2) == pytest.approx(1.6 * (1.2 + 1.6))
+
+
 # failed measurements
 
 def test_stuck_output_names_the_point(tmp_path):

@@ -50,6 +50,30 @@ def test_upper_metal_obstructs(tmp_path):
     assert "Metal4" not in text
 
 
+@pytest.mark.parametrize("layer", [(10, 0), (30, 0)])
+def test_upper_metal_band(tmp_path, layer):
+    inside = [(layer, (0.30, 0.43, 0.50, 3.35))]
+    lef.upper_metal_in_band(draw(tmp_path, upper=inside), CELL)
+    assert lef.abstract(draw(tmp_path, upper=inside), CELL, SCHEMATIC)
+    for box in [(0.30, 0.425, 0.50, 1.00), (0.30, 2.00, 0.50, 3.355)]:
+        with pytest.raises(lef.LefError, match="outside 0.43 to 3.35"):
+            lef.upper_metal_in_band(draw(tmp_path, upper=[(layer, box)]), CELL)
+        with pytest.raises(lef.LefError, match="outside 0.43 to 3.35"):
+            lef.abstract(draw(tmp_path, upper=[(layer, box)]), CELL, SCHEMATIC)
+
+
+def test_built_cells_keep_the_band():
+    cells = sorted(path.parent.name for path in (Path(__file__).parents[1] / "cells").glob("*/*.rb"))
+    assert "ki_mtxlat_1" in cells
+    for cell in cells:
+        lef.upper_metal_in_band(Path(__file__).parents[1] / "build" / "gds" / f"{cell}.gds", cell)
+
+
+def test_band_of_a_missing_gds(tmp_path):
+    with pytest.raises(lef.LefError, match="no GDS"):
+        lef.upper_metal_in_band(tmp_path / "absent.gds", CELL)
+
+
 def test_main(tmp_path):
     output = tmp_path / "lef" / f"{CELL}.lef"
     arguments = [CELL, "--gds", str(draw(tmp_path)), "--schematic", str(SCHEMATIC), "--output", str(output)]

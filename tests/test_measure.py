@@ -234,6 +234,15 @@ def test_classify_with_pushout(q_delay, final, found):
     assert characterise.classify(latch_cell(), where, trial_wave(q_delay, final), True, 0.1) == found
 
 
+@pytest.mark.parametrize("glitch, found", [(0.49, "kept"), (0.51, "mixed")])
+def test_classify_keep_with_a_glitch(glitch, found):
+    where = spice.Corner("typ", "tt", VDD, 25.0, "")
+    wave = trial_wave(None, 0)
+    # Q leaves 0 for a moment and comes back, the storage nodes stay at the old bit
+    wave["v(q)"] = np.where((wave["time"] > 2e-9) & (wave["time"] < 2.2e-9), glitch * VDD, 0.0)
+    assert characterise.classify(latch_cell(), where, wave, True, 0.1) == found
+
+
 def test_classify_mixed_levels():
     where = spice.Corner("typ", "tt", VDD, 25.0, "")
     wave = trial_wave(0.1, 1)

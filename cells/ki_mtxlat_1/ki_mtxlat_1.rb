@@ -5,16 +5,17 @@
 require_relative "../../layout/columns"
 
 NAME = "ki_mtxlat_1"
-WIDTH = 46.56
+WIDTH = 40.80
 ORIGIN = 400
 NARROW_N = 420
 NARROW_P = 640
 WIDE_N = 640
 WIDE_P = 1120
 FEED = 300
-# empty columns after each C-element pair and after the ISST: with fewer,
-# the nets of the matrix find no routing on seven tracks
-PAIR_GAP = 4
+# empty columns after each C-element pair and after the ISST, which give the
+# router room; with none the nets of the matrix take ten times as many rounds
+PAIR_GAP = 1
+ISST_GAP = 2
 
 layout, top = Row.start(NAME, WIDTH)
 sheet = Columns::Sheet.new(layout, top, ORIGIN)
@@ -149,7 +150,7 @@ sheet.widen(:nmos, isst + 10, isst + 12, FEED)
 sheet.widen(:pmos, isst + 10, isst + 14, FEED)
 sheet.around(:metal1, isst + 12, Columns::STRIP, feed_n_top, Row::HEIGHT)
 sheet.around(:metal1, isst + 14, Columns::STRIP, 0, Row::PMOS_BOTTOM)
-at = isst + 16 + PAIR_GAP
+at = isst + 16 + ISST_GAP
 
 # matrix C-elements in the order of the row separation
 [[%w[b3 a1 a2], %w[b2 a3 a4]], [%w[b1 a1 a3], %w[c4 b1 b3]], [%w[c2 b1 b4], %w[c3 b2 b4]],

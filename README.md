@@ -9,7 +9,7 @@ KILT (Keeper-Interlocked Latch Trials) is a library of upset-hardened storage ce
 | ki_cel2_1 | Two-input C-element, Y takes the common value when A and B agree and holds otherwise | A B Y | 8 | 3.36 um (7 sites) | drawn, LVS and DRC clean, LEF, Liberty at typ, slow and hot, Verilog with specify, in the block |
 | ki_isst_1 | Input-split Schmitt trigger with the function of ki_cel2_1 and hysteresis, used as C-element, SET filter and delay element | A B Y | 12 | 5.28 um (11 sites) | as ki_cel2_1 |
 | ki_dicelat_1 | DICE latch, transparent while GATE is high, Q not inverted, a drop-in for sg13g2_dlhq_1 | D GATE Q | 26 | 12.48 um (26 sites) | as ki_cel2_1, with latch arcs, setup, hold and pulse width |
-| ki_mtxlat_1 | 4x4 matrix latch of fifteen interlocked C-elements and one ISST, transparent while GATE is high, Q not inverted | D GATE Q | 96 | not drawn (see "ki_mtxlat_1 in one row") | schematic with switch-level rows met on it; layout, LEF, Liberty and Verilog pending |
+| ki_mtxlat_1 | 4x4 matrix latch of fifteen interlocked C-elements and one ISST, transparent while GATE is high, Q not inverted | D GATE Q | 102 | 40.80 um (85 sites) | as ki_dicelat_1, with Metal3 inside the cell |
 
 The rest of the set (ki_dicelat_2, ki_dnulat_1, ki_dicedff_1 and ki_cel2_2) is not built yet and stands in signoff/pending.
 
@@ -29,62 +29,53 @@ ki_dicelat_1 stores D on four nodes. x1 and x3 hold D and x2 and x4 its compleme
 
 The fault dice_d_gate_swap of signoff/kilt.toml exchanges D and GATE in the schematic and the layout of a copy, so LVS still matches, and the logic check must then fail. Its build is `make layout` alone, because a characterisation of the swapped latch would fail and count as no catch.
 
-ki_mtxlat_1 stores D in a matrix of four columns. While GATE is high, four input transmission gates write the inverted D (d_b) into the first-column nodes a1 to a4. Columns b, c, d and e are two-input C-elements, each taking two different nodes of the column before and each node feeding two devices of the next, and every column inverts. While GATE is low, four feedback transmission gates join each last-column output e1 to e4 to a1 to a4, so every node is held by the two nodes that feed it and a node whose inputs disagree keeps its charge until they agree again. b4 is the cut-off core of ki_isst_1, without its keeper and output inverter, and every last-column device has an input in its fan-out, so a short pulse at D that reaches the fast C-elements is stopped at the last column. Q is an inverter on e1, ahead of its feedback gate, so Q follows D only through the matrix. GATE is buffered in two separate chains, gate_b1 and gate_bb1 for the gates of a1 and a2 and gate_b2 and gate_bb2 for those of a3 and a4, so a strike on one chain writes D into two first-column nodes at most. The C-elements, transmission gates and chain inverters are 0.42 um (NMOS) and 0.64 um (PMOS) wide, the feedback devices of the ISST core 0.30 um, and the D and Q inverters 0.64 um and 1.12 um.
+ki_mtxlat_1 stores D in a matrix of four columns. While GATE is high, four input transmission gates write the inverted D (d_b) into the first-column nodes a1 to a4. Columns b, c, d and e are two-input C-elements, each taking two different nodes of the column before and each node feeding two devices of the next, and every column inverts. While GATE is low, four feedback transmission gates join each last-column output e1 to e4 to a1 to a4, so every node is held by the two nodes that feed it and a node whose inputs disagree keeps its charge until they agree again. b4 is the cut-off core of ki_isst_1, without its keeper and output inverter, and every last-column device has an input in its fan-out, so a short pulse at D that reaches the fast C-elements is stopped at the last column. Q is an inverting C-element on e1 and e3, ahead of their feedback gates, so Q follows D only through the matrix. e1 and e3 hold the same value and no single strike moves both, so a strike on e1, or on a1, which the feedback gate joins to e1 in hold, moves one input of the C-element and Q stays on its load. The C-element has no keeper, because its inputs agree in every settled state. GATE is buffered in two separate chains, gate_b1 and gate_bb1 for the gates of a1 and a2 and gate_b2 and gate_bb2 for those of a3 and a4, so a strike on one chain writes D into two first-column nodes at most. The C-elements, transmission gates and chain inverters are 0.42 um (NMOS) and 0.64 um (PMOS) wide, the feedback devices of the ISST core 0.30 um, and the D inverter 0.64 um and 1.12 um. The Q C-element has two stacks of 0.64 um and 1.12 um devices in parallel, so each stack is as strong as one inverter of that size and Q keeps the drive of the inverter it replaced.
 
-The wiring of the matrix block of the schematic is written by `python -m kilt.matrix --seed 1 --limit 100000 --write cells/ki_mtxlat_1/ki_mtxlat_1.spice`, which draws wirings until one meets the constraints of the plan (the first draw of seed 1 did). The search judges recovery on a C-element model in which each last-column output and the first-column node it feeds are one node, and the switch-level analysis below then judges the transistor netlist. The schematic was run in ngspice by `python -m kilt.latchsim` at commit 1e1023b. It has 96 transistors, Q followed D at typ, slow and hot with 0.0234 pF on Q, and in hold every storage node settled within 10% of VDD of its rail with D moved to the other level. These are schematic figures without parasitics.
+The wiring of the matrix block of the schematic is written by `python -m kilt.matrix --seed 1 --limit 100000 --write cells/ki_mtxlat_1/ki_mtxlat_1.spice`, which draws wirings until one meets the constraints of the plan (the first draw of seed 1 did). The search judges recovery on a C-element model in which each last-column output and the first-column node it feeds are one node, and the switch-level analysis below then judges the transistor netlist. The schematic was run in ngspice by `python -m kilt.latchsim` at commit 50b9c18. It has 102 transistors, Q followed D at typ, slow and hot with 0.0234 pF on Q, and in hold every storage node settled within 10% of VDD of its rail with D moved to the other level. These are schematic figures without parasitics. The Q C-element added 57 ps (typ) to the 0.637 ns rise of the Q inverter that it replaced.
 
 | Corner | D to Q rise (ns) | D to Q fall (ns) |
 |---|---|---|
-| typ | 0.637 | 0.647 |
-| slow | 0.997 | 1.006 |
-| hot | 0.659 | 0.669 |
+| typ | 0.694 | 0.701 |
+| slow | 1.087 | 1.089 |
+| hot | 0.717 | 0.726 |
 
-The same run strikes a1, b2 and c3 of the matrix together with 100 fC each in hold, and x1 and x3 of ki_dicelat_1, on the schematics at typ. The strike is a double-exponential current (5 ps and 50 ps) whose integral ngspice gives as 100.2 fC. Both verdicts agree with the switch-level analysis. Q of the matrix crosses VDD/2 for about 0.4 ns in these strikes because a1 is joined to e1, which drives Q, and the same happens for a1 or e1 struck alone. The matrix keeps its value, but a glitch of that length reaches whatever Q feeds.
+The same run strikes a1, b2 and c3 of the matrix together with 100 fC each in hold, a1 alone and e1 alone, and x1 and x3 of ki_dicelat_1, on the schematics at typ. The strike is a double-exponential current (5 ps and 50 ps) whose integral ngspice gives as 100.2 fC. Every verdict agrees with the switch-level analysis. Q of the matrix never crossed VDD/2, and it moved by 82 mV at most (e1 struck, holding 1).
 
-| Strike | Stored value | ngspice | Switch level |
-|---|---|---|---|
-| ki_mtxlat_1 a1, b2, c3 | 0 | every node back within 10% of VDD 0.58 ns after the strike | recovered |
-| ki_mtxlat_1 a1, b2, c3 | 1 | every node back 0.51 ns after the strike | recovered |
-| ki_dicelat_1 x1, x3 | 0 | all four storage nodes and Q flipped | unrecovered |
-| ki_dicelat_1 x1, x3 | 1 | all four storage nodes and Q flipped | unrecovered |
+| Strike | Stored value | ngspice | Largest Q excursion (mV) | Switch level |
+|---|---|---|---|---|
+| ki_mtxlat_1 a1, b2, c3 | 0 | every node back within 10% of VDD 0.57 ns after the strike | 52 | recovered |
+| ki_mtxlat_1 a1, b2, c3 | 1 | every node back 0.47 ns after the strike | 67 | recovered |
+| ki_mtxlat_1 a1 | 0 | every node back 0.67 ns after the strike | 53 | recovered |
+| ki_mtxlat_1 a1 | 1 | every node back 0.53 ns after the strike | 68 | recovered |
+| ki_mtxlat_1 e1 | 0 | every node back 0.67 ns after the strike | 60 | recovered |
+| ki_mtxlat_1 e1 | 1 | every node back 0.55 ns after the strike | 82 | recovered |
+| ki_dicelat_1 x1, x3 | 0 | all four storage nodes and Q flipped | 1,200 | unrecovered |
+| ki_dicelat_1 x1, x3 | 1 | all four storage nodes and Q flipped | 1,200 | unrecovered |
 
-The fault matrix_dropped_interlock gives the C-element that drives b1 the input a3 twice, so the interlock from a1 is dropped, and the row matrix_tnu_recovery must then fail on the schematic. ki_mtxlat_1 is not drawn, for the reason in the next section. Its [[cell]] entry has `layout = ""`, so `signoff` meets its rows on the schematic, and the checks that need a layout, LEF, Liberty or Verilog stand in signoff/pending.
+The fault matrix_dropped_interlock gives the C-element that drives b1 the input a3 twice, in the schematic and the layout macro of a copy, so the interlock from a1 is dropped and LVS still matches. Its build is `make layout`, and the row matrix_tnu_recovery must then fail on the copy's extracted netlist, whose inner nets carry no names.
 
-### ki_mtxlat_1 in one row
+### Layout of ki_mtxlat_1
 
-The matrix latch is not drawn. A count of the wires that its netlist needs and that one 3.78 um row can carry past a device shows how tight the row is. By that count a single-row layout is not ruled out, but it has at most two spare wires at its tightest devices, and only if nets run on GatPoly and drains are joined across the N to P gap on GatPoly. Such a layout was worked out on paper only and not drawn, so no width was reached. The layout, its LEF, Liberty and Verilog, the bank in the block and the layout distance of finding R22 stay in signoff/pending.
+The cell is one row high, 40.80 um (85 sites) wide, and is drawn by cells/ki_mtxlat_1/ki_mtxlat_1.rb on the column grid of doc/row.rst (Column grid). Its blocks stand in the order that `python -m kilt.matrix --separation cells/ki_mtxlat_1/ki_mtxlat_1.spice` prints for the row with the input blocks first and the Q C-element last (row crossing 9):
 
-Wires the row can carry past a device. Inside a device column the Metal1 strip that joins an NMOS drain to its PMOS drain crosses the whole gap between the diffusions, so a wire that passes the device runs above it on Metal2, or under the strip on GatPoly:
+| Columns | Block |
+|---|---|
+| 0 to 8 | GATE pin, first GATE chain (gate_b1, gate_bb1) |
+| 10 to 12 | D pin and D inverter (d_b) |
+| 14 to 24 | transmission gates of a1 and a2 |
+| 26 to 32 | second GATE chain (gate_b2, gate_bb2) |
+| 34 to 44 | transmission gates of a3 and a4 |
+| 46 to 60 | ISST (b4) |
+| 64 to 145 | C-elements b3, b2, b1, c4, c2, c3, c1, e4, e2, d4, e3, e1, d3, d2 in mirrored pairs on a shared rail, then d1 |
+| 147 to 157 | Q C-element |
 
-- Metal2. The flow's power grid drops via stacks from its TopMetal1 straps onto the 0.44 um Metal1 rails, with Metal2 pads as wide as the rail. The cell's own Metal2 must therefore stay 0.21 um from y = 0.22 um and from y = 3.56 um. Between 0.43 um and 3.35 um, wires 0.20 um wide at 0.21 um spacing give 7 tracks.
-- GatPoly above a 0.64 um PMOS. Its gates end 0.18 um above the diffusion, at 2.88 um. Lines must keep 0.18 um from those ends and 0.07 um from the n-tap at 3.63 um, so two lines fit: 3.06 to 3.19 um and 3.37 to 3.50 um. A contact on the upper line would put its Metal1 on the VDD rail, so that line can only be reached where the lower one steps aside. Nothing fits above the 1.12 um PMOS of the D and Q inverters, whose gates end at 3.36 um.
-- Metal1 in the gap. With contact rows at 1.04 to 1.20 um and 1.76 to 1.92 um, one line fits between them, at 1.40 to 1.56 um, where a drain joined across the gap on GatPoly instead of a Metal1 strip lets it pass. The drain region then has to be about 0.66 um wide rather than 0.30 um.
+Each transmission-gate pair has the NMOS of its feedback gate and the PMOS of its input gate on one poly column (gate_b), and the other two on the next (gate_bb), so both gate nets cross the gap on poly and are contacted above the PMOS. d_b and the last-column output then change sides between the NMOS and the PMOS, and the router joins the halves. In a C-element the input next to the rail is contacted in the gap and the one next to the output above the PMOS. The ISST needs two diffusions for the three devices on stack_n, joined by the router, and its feedback pair ends on a region that is VDD for the NMOS and VSS for the PMOS, so each of those regions runs on to a strap of its own. The Q C-element has its two stacks on either side of a widened output region, the inner inputs (e3) joined in poly under the output strip.
 
-These figures are sums of the kit's minimum widths and spacings. No layout of them was checked by DRC.
+Metal2 and Metal3 carry the cell's own nets on seven tracks between y = 0.43 um and y = 3.35 um, clear of the power grid's via pads on the rails, and every Metal2 and Metal3 shape is an obstruction in the LEF. layout/tracks.rb routes them. One empty column after each C-element pair and two after the ISST give the router room. In one-off runs of the macro and of its dropped-interlock fault, with two columns after the ISST and none after the pairs (39.36 um, 82 sites) the nets took 93 s and 101 s to part, against 34 s each with the column, and with no empty column at all they still shared nodes after 200 rounds.
 
-Wires that the netlist needs. `python -m kilt.matrix --separation cells/ki_mtxlat_1/ki_mtxlat_1.spice`, run at commit 4dfb3dc, searches every order of the nodes in a row exactly, on the model of the wiring search, in which each first-column node and the last-column output that feeds it are one node (one block of the cell). For each order it counts the nets at every cut, and it prints the least worst cut over all orders:
+The pins are near the ends. GATE is a 0.475 by 2.98 um Metal1 bar at the left end, reached on a poly run under the first chain's gate_b1 strip, and the router takes GATE from that gate's contact above the PMOS, so no via lands on the pin's Metal1. D is a 0.37 by 0.58 um box over the D inverter's rail column, on a poly run from its gate. Q is the widened output region's Metal1 at the right end, 0.67 by 0.64 um over the NMOS and 0.67 by 1.12 um over the PMOS, joined across the gap by a 0.16 um strip. No Metal2 or Metal3 of the cell lies over GATE, D or the two Q bars. The e1 net crosses the Q strip in the gap on its way to the outer gate of the second stack, so the strip has cell wiring above it. The routed block places four of these cells and the routed check of `signoff run` judges that the router reaches all three pins.
 
-| Nodes in the row | Nets crossing a line between two neighbouring nodes | Nets passing a node, besides the one it drives |
-|---|---|---|
-| The 16 matrix nodes | 9 | 7 |
-| The whole cell: those, the two GATE chains, the D inverter and the Q inverter, with GATE, d_b, gate_b1, gate_bb1, gate_b2, gate_bb2 and e1 to Q | 10 | 8 |
-
-In the best order, 8 nets must pass 9 of the 20 nodes of the whole cell, and 10 must cross some of the gaps between nodes. Metal2 alone carries 7. With the lower GatPoly line it carries 8, which leaves no spare wire for the contacts and stubs inside a device. With both GatPoly lines and the Metal1 line in the gap it carries 10, and then every drain region widens. The count leaves out the distance that finding R22 puts between the two GATE chains, which can only raise it.
-
-A different wiring does not change this. `python -m kilt.matrix --seed 7 --separations 25`, run at commit 4dfb3dc, gave separations for the first 25 wirings that meet the constraints of the plan. On the matrix alone, 17 of them need 8 and 6 and the other 8 need 9 and 7. As a whole cell, every one of them needs 10 and 8, because the nets around the matrix set those figures.
-
-A layout of one row would also have to solve three things that the count does not see. The paper plan for them was not drawn or checked against the kit's rules.
-
-- Each pair of transmission gates that shares a first-column node has gate_bb on the NMOS of one gate and the PMOS of the other. Mirroring the PMOS row of the pair makes each of gate_b and gate_bb one gate column, but d_b and e_k then change sides between the rows.
-- The ISST has three devices on stack_n, so its NMOS row needs two diffusions joined by a contact.
-- A gate contact in the gap and a drain bridged on GatPoly keep 0.18 um of GatPoly between their pads. That widens a drain beside a transmission gate to about 0.83 um.
-
-Beyond such a single row, two layouts would leave room to spare, but each needs a decision on the specification or on the architecture, which asks for one row and leaves Metal3 and above to the router:
-
-- a double-height cell (7.56 um, with VSS, VDD and VSS rails);
-- Metal3 inside the cell, as an obstruction in the LEF.
-
-The schematic figures of ki_mtxlat_1 below are therefore the only figures of the cell in the study.
+The nearest drains of the two GATE chains, gate_bb1 at column 8 and gate_b2 at column 26, are 4.29 um apart edge to edge (finding R22 asks for more than 1.5 um).
 
 ### Beside sg13g2_dlhq_1
 
@@ -149,7 +140,7 @@ The settled states are written from the logic levels: every input combination of
 | control_unrecovered | single control-node upsets in hold with D opposite the stored value |
 | control_pairs_unrecovered | pairs of control nodes, and a control node with a storage node |
 
-An upset holds its nodes at the wrong level while the errors spread as far as they can (only changes away from the settled level are taken), then releases them and lets every net settle. This is the worst order, and the upset recovers when every judged node ends at its settled level. The bench switch_CELL of signoff/kilt.toml (`python -m kilt.switchlevel CELL`) prints these figures for each cell, once, because no corner bears on it. The rows static_paths_CELL hold on the extracted netlists, and matrix_tnu_recovery, matrix_control_recovery and static_paths_ki_mtxlat_1 on the schematic until ki_mtxlat_1 is drawn.
+An upset holds its nodes at the wrong level while the errors spread as far as they can (only changes away from the settled level are taken), then releases them and lets every net settle. This is the worst order, and the upset recovers when every judged node ends at its settled level. The bench switch_CELL of signoff/kilt.toml (`python -m kilt.switchlevel CELL`) prints these figures for each cell, once, because no corner bears on it. The rows static_paths_CELL, matrix_tnu_recovery and matrix_control_recovery hold on the extracted netlists.
 
 The figures below were printed by `python -m kilt.switchlevel CELL` at commit 1e1023b, on the extracted netlists and on the schematic of ki_mtxlat_1. The sg13g2_dlhq_1 column comes from `python -m kilt.switchlevel sg13g2_dlhq_1 --netlist build/extracted/sg13g2_dlhq_1.spice --descriptions tests/cases`, run once.
 
@@ -192,7 +183,7 @@ Each of the 32 ways to drop one interlock (one C-element input moved onto the no
 
 ## Routed block
 
-block/ holds a small design that OpenROAD-flow-scripts places and routes on the kit's ihp-sg13g2 platform with our LEF, Liberty (typ, and slow for the slow corner) and GDS from build/. Two ki_cel2_1 filter SETs on the inputs a_in and b_in, each against a delayed copy of its own input (a kit delay cell for a_in, two kit buffers for b_in), and ki_isst_1 filters c_in against c_in through a kit delay cell (sg13g2_dlygate4sd3_1). Four bits of data, mixed with the filtered inputs by kit logic, are held in a bank of three sg13g2_dlhq_1 per bit with a majority voter, which is how the payload group hardens its latches today. Three more ki_cel2_1 report when the four voted bits agree. The latch enable (gate) is the block's only clock, and no clock reaches a C-element input, because clock tree synthesis would then treat the C-element's output as a clock net.
+block/ holds a small design that OpenROAD-flow-scripts places and routes on the kit's ihp-sg13g2 platform with our LEF, Liberty (typ, and slow for the slow corner) and GDS from build/. Two ki_cel2_1 filter SETs on the inputs a_in and b_in, each against a delayed copy of its own input (a kit delay cell for a_in, two kit buffers for b_in), and ki_isst_1 filters c_in against c_in through a kit delay cell (sg13g2_dlygate4sd3_1). Four bits of data, mixed with the filtered inputs by kit logic, are held in a bank of three sg13g2_dlhq_1 per bit with a majority voter, which is how the payload group hardens its latches today, and beside it in a bank of ki_dicelat_1 and a bank of ki_mtxlat_1 on the same data and gate nets. Three more ki_cel2_1 report when the four voted bits agree. The latch enable (gate) is the block's only clock, and no clock reaches a C-element input, because clock tree synthesis would then treat the C-element's output as a clock net.
 
 | Setting | Value | Reason |
 |---|---|---|
@@ -238,7 +229,7 @@ The brief allows Magic or klayout-pex for extraction. The project characterises 
 | Path | Contents |
 |---|---|
 | cells/CELL/ | schematic (CDL), layout macro and Verilog behaviour of one cell |
-| layout/ | Ruby row template and device helper |
+| layout/ | Ruby row template, device helper, column grid and the track router of ki_mtxlat_1 |
 | kilt/ | Python package: cell descriptions, LEF generator, ngspice runner, characteriser, Liberty writer, Verilog generator, switch-level analysis, matrix wiring search and the schematic simulations of the matrix latch |
 | lef/ | committed LEF abstracts, written by `python3 -m kilt.lef` |
 | lib/ | committed Liberty for typ, slow and hot, written by `python -m kilt.liberty` |
