@@ -195,7 +195,7 @@ The arcs check of ``signoff run`` passes on every drawn cell at typ, slow and ho
 Projection for eight cells
 --------------------------
 
-The projection scales the measured job time of the three corners by the transistor count of the architecture's cell table, from ki_cel2_1 for the C-elements and from ki_dicelat_1 for the other latches and the flip-flop. The matrix latch is not drawn (README, ki_mtxlat_1 in one row), so its row is measured on its schematic. The run was ``python -m kilt.characterise ki_mtxlat_1 --corner typ --corner slow --corner hot --no-area`` at commit 4dfb3dc, on the schematic with each M line written as an X line (the kit's devices are subcircuits in ngspice), on 8 workers with nothing else running. It took 327.9 s at typ, 420.6 s at slow and 358.8 s at hot, 291 to 297 runs at each corner, and 181 s of wall time. Of the 327.9 s at typ, the two arcs took 188.1 s and the two constraint searches 111.8 s. An earlier run of the same command, while other jobs loaded the machine, took 374.9 s, 451.4 s and 323.7 s and wrote the same tables. A schematic has no parasitics. For ki_dicelat_1 the schematic and the extraction took 88.8 s and 85.1 s at typ in earlier runs, so no margin is added for them.
+The projection scales the measured job time of the three corners by the transistor count of the architecture's cell table, from ki_cel2_1 for the C-elements and from ki_dicelat_1 for the other latches and the flip-flop. The four drawn cells are measured. The run was ``make signoff`` at commit 9b152b5, whose characterisation (``python -m kilt.characterise ki_cel2_1 ki_dicelat_1 ki_isst_1 ki_mtxlat_1`` at typ, slow and hot, on the netlists that ``signoff extract`` wrote) took 171.3 s of wall time on 8 workers with nothing else running. ki_mtxlat_1 took 273.5 s at typ, 376.8 s at slow and 248.6 s at hot, 325 to 340 runs at each corner. Of the 273.5 s at typ, the two arcs took 146.0 s, the two constraint searches 105.2 s, the width search 16.4 s and leakage 6.0 s. Its schematic, with an inverter on e1 for Q, took 327.9 s, 420.6 s and 358.8 s at commit 4dfb3dc, when the arc runs allowed 0.6 ns for Q to settle. The extracted cell's arc runs allow 1.2 ns (settle_ns in its description), because an edge at D crosses four C-element columns before Q moves.
 
 .. list-table::
    :header-rows: 1
@@ -207,38 +207,38 @@ The projection scales the measured job time of the three corners by the transist
    * - ki_cel2_1
      - 8
      - measured
-     - 1.0
+     - 0.7
    * - ki_isst_1
      - 12
      - measured
-     - 1.2
+     - 0.9
    * - ki_cel2_2
      - 14
      - ki_cel2_1
-     - 1.7
+     - 1.2
    * - ki_dicelat_1
      - 26
      - measured
-     - 4.1
+     - 3.0
    * - ki_dicelat_2
      - 28
      - ki_dicelat_1
-     - 4.4
+     - 3.2
    * - ki_dnulat_1
      - 50
      - ki_dicelat_1
-     - 7.9
+     - 5.8
    * - ki_dicedff_1
      - 48
      - ki_dicelat_1
-     - 7.6
+     - 5.6
    * - ki_mtxlat_1
-     - 96
-     - its schematic, measured
-     - 18.5
+     - 102
+     - measured
+     - 15.0
    * - Total
      -
      -
-     - 46.4
+     - 35.4
 
-46 CPU-minutes is above the 40 that the architecture allows for characterisation, so plan:budget:latch_searches stays in signoff/pending with these figures. The latch searches are no longer the cost: on the schematic of the matrix latch at typ they took 111.8 s of 327.9 s, and the two arcs took 188.1 s, because an arc point runs at a largest step of a tenth of its faster edge for the whole of its edges and settling. ki_dicelat_2 will add reset arcs and recovery and removal searches that the scaling above does not count.
+35 CPU-minutes is below the 40 that the architecture allows for characterisation. The scaling leaves out the reset arcs and the recovery and removal searches of ki_dicelat_2 and the clock arcs of ki_dicedff_1, so plan:budget:latch_searches stays in signoff/pending until those cells are characterised. On a 2-core machine the 19.6 CPU-minutes of the four drawn cells would take about 10 minutes of wall time.

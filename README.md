@@ -81,27 +81,27 @@ The nearest drains of the two GATE chains, gate_bb1 at column 8 and gate_b2 at c
 
 Delays are at 0.0966 ns input slew and 0.0234 pF, and setup and hold at 0.0186 ns on D and GATE. Leakage is the power from every source at the DC operating point, as a mean over the stored states and as the worst state. The columns come from these runs:
 
-- ki_mtxlat_1, from its schematic, without parasitics, because the cell is not drawn. The figures come from `python -m kilt.characterise ki_mtxlat_1 --corner typ --corner slow --corner hot --no-area` at commit 4dfb3dc, on the schematic with each M line written as an X line (the kit's devices are subcircuits in ngspice).
-- ki_dicelat_1, from lib/ at commit 860f97d.
+- ki_mtxlat_1 and ki_dicelat_1, from lib/ at commit 9b152b5, characterised on the netlists that `signoff extract` wrote for their layouts. The schematic row of ki_mtxlat_1 gives D to Q on its schematic without parasitics, from the run of `python -m kilt.latchsim` at commit 50b9c18 (typ), so the two rows show what the layout's wiring added.
 - sg13g2_dlhq_1 at typ, from the kit's own typ Liberty (sg13g2_stdcell_typ_1p20V_25C). The kit has no Liberty at 1.20 V and 125 C, so the hot leakage of sg13g2_dlhq_1 comes from `python -m kilt.characterise sg13g2_dlhq_1 --corner hot --corner typ --descriptions tests/cases --no-area`, run once on its extracted netlist. That run gave 334.2 pW mean and 383.0 pW worst at typ, against the kit's 368.5 pW and 417.2 pW.
 - The triplicated bit is three sg13g2_dlhq_1 on one D and GATE with the voter that the flow's synthesis made for block/kilt_block.v: two sg13g2_nor2_1 and one sg13g2_a21oi_1. Its figures come from `python -m kilt.triplicated` on the kit's typ Liberty at commit 4dfb3dc. That command interpolates each arc's table at the slew and pin load it sees, without wire, and takes the latest arc into each voter cell. Setup and hold are those of each sg13g2_dlhq_1. Its hot leakage is left open, because the kit has no hot Liberty for the voter cells; three sg13g2_dlhq_1 alone give 39,492 pW and 48,189 pW there.
 - The switch-level rows come from the table of the switch-level section. The bench analyses one cell, so it was not run on the triplicated bit.
 
-| Figure | ki_mtxlat_1 (schematic) | ki_dicelat_1 | sg13g2_dlhq_1 | Triplicated bit |
+| Figure | ki_mtxlat_1 | ki_dicelat_1 | sg13g2_dlhq_1 | Triplicated bit |
 |---|---|---|---|---|
-| Area (um2) | not drawn | 47.17 | 30.84 | 116.12 |
-| D to Q, rise and fall (ns) | 0.637, 0.647 | 0.271, 0.430 | 0.277, 0.246 | 0.462, 0.366 |
-| GATE to Q, rise and fall (ns) | 0.669, 0.667 | 0.246, 0.274 | 0.251, 0.252 | 0.436, 0.371 |
-| Setup, D rising and falling (ns) | 0.207, 0.250 | 0.086, 0.248 | 0.103, 0.046 | 0.103, 0.046 |
-| Hold, D rising and falling (ns) | -0.205, -0.248 | -0.084, -0.232 | -0.095, -0.037 | -0.095, -0.037 |
-| Leakage at typ, mean and worst state (pW) | 827.7, 977.8 | 423.3, 557.9 | 368.5, 417.2 | 1,353.9, 1,497.0 |
-| Leakage at hot, mean and worst state (pW) | 22,909, 31,805 | 18,820, 28,172 | 13,164, 16,063 | not measured |
+| Area (um2) | 154.22 | 47.17 | 30.84 | 116.12 |
+| D to Q, rise and fall (ns) | 1.098, 1.135 | 0.271, 0.430 | 0.277, 0.246 | 0.462, 0.366 |
+| D to Q on the schematic, rise and fall (ns) | 0.694, 0.701 | | | |
+| GATE to Q, rise and fall (ns) | 1.154, 1.166 | 0.246, 0.274 | 0.251, 0.252 | 0.436, 0.371 |
+| Setup, D rising and falling (ns) | 0.381, 0.453 | 0.086, 0.248 | 0.103, 0.046 | 0.103, 0.046 |
+| Hold, D rising and falling (ns) | -0.363, -0.432 | -0.076, -0.232 | -0.095, -0.037 | -0.095, -0.037 |
+| Leakage at typ, mean and worst state (pW) | 818.3, 961.7 | 423.3, 557.9 | 368.5, 417.2 | 1,353.9, 1,497.0 |
+| Leakage at hot, mean and worst state (pW) | 22,059, 30,694 | 18,820, 28,172 | 13,164, 16,063 | not measured |
 | Switch level: unrecovered storage upsets (single, double, triple) | 0 (0, 0, 0) | 28 (8, 12, 8) | 6 (4, 2, 0) | not run |
 | Switch level: control upsets and control pairs unrecovered | 0 and 5 | 4 and 18 | 3 and 10 | not run |
 
 tests/test_triplicated.py checks `python -m kilt.triplicated` against a hand calculation on a small Liberty file with linear tables, with the slower arc on either voter input. It also finds the kit's cell_leakage_power of sg13g2_dlhq_1 to be the mean of its states.
 
-The matrix latch leaks about twice as much as the DICE latch at typ and a fifth more at hot, and it is 0.2 to 0.4 ns slower from D and GATE. Its setup and hold meet at one boundary, 0.21 ns (D rising) and 0.25 ns (D falling) before GATE falls. The triplicated bit leaks more than either at typ, mostly in its three latches (the voter adds 248 pW on average). It masks the upset of one copy but does not restore it.
+The matrix latch is 3.3 times the area of the DICE latch and 1.3 times that of the triplicated bit. It leaks about twice as much as the DICE latch at typ and a sixth more at hot, and it is 0.7 to 0.9 ns slower from D and GATE. The layout's wiring made D to Q 0.40 ns (58%) slower than on the schematic. A one-off transient of the extracted netlist at typ, with D rising, saw each column take 0.15 to 0.2 ns, so the time is spread over every stage of the path. Each plain C-element (0.42 um and 0.64 um devices in series) drives two gates and 1.9 to 17.7 fF of extracted wiring, the most on e1 and e3, which run back to their feedback gates at the left end and on to the Q C-element at the right. Its setup and hold meet at one boundary, 0.38 ns (D rising) and 0.45 ns (D falling) before GATE falls. The triplicated bit leaks more than either at typ, mostly in its three latches (the voter adds 248 pW on average). It masks the upset of one copy but does not restore it.
 
 ## Characterisation
 
@@ -116,9 +116,9 @@ kilt/characterise.py simulates the netlist that `signoff extract` writes, with t
 | Setup and hold | one search for each D edge, classing each run as captured, mixed or kept, 10 halvings at the first grid point and 6 in a bracket from the neighbouring one | 3 by 3 slews (0.0186, 0.51636, 2.5074 ns) |
 | Minimum pulse width | one run at a full GATE ramp (slew / 0.6) for each stored value, and where one fails, 6 halvings upward from it | the kit's 4 GATE slews |
 
-The constraints follow the definitions of the kit's tables for sg13g2_dlhq_1. A run captures D when Q and every storage node end within 10% of VDD of the new rails and the D to Q delay is at most 20% longer than with D far ahead, keeps the old value when they all end at the old rails, and is mixed otherwise. Setup is the latest separation that captures and hold the earliest that keeps, so setup is the later of the functional boundary and the 20% push-out, and hold is functional. The delay with D far ahead is measured at each D slew in the same ngspice session, because the arc tables use other loads. A latch's push-out is taken on D to Q; a clocked cell's would be taken on its clock to Q, since its Q minus D is the separation plus the clock delay. Pulses always reach the rail, so no width is shorter than one ramp, and the pulse builder refuses one that is.
+The constraints follow the definitions of the kit's tables for sg13g2_dlhq_1. A run captures D when Q and every storage node end within 10% of VDD of the new rails and the D to Q delay is at most 20% longer than with D far ahead, keeps the old value when they all end at the old rails and Q never moved by half its swing on the way, and is mixed otherwise. The arcs check of `signoff` fails a hold at which Q glitches that far. Under the earlier rule, which judged only the final levels, it found Q of ki_mtxlat_1 moving by 53% to 69% of its swing at the hold with D falling at a 0.516 ns slew, at each corner, although the latch then kept its value. Setup is the latest separation that captures and hold the earliest that keeps, so setup is the later of the functional boundary and the 20% push-out, and hold is functional. The delay with D far ahead is measured at each D slew in the same ngspice session, because the arc tables use other loads. A latch's push-out is taken on D to Q; a clocked cell's would be taken on its clock to Q, since its Q minus D is the separation plus the clock delay. Pulses always reach the rail, so no width is shorter than one ramp, and the pulse builder refuses one that is.
 
-Every constraint and width run starts 0.3 ns before its first edge from the DC point of the transparent latch and ends a settle window after its last edge. The window is three times the slowest settling of Q and the storage nodes after a D edge, measured on the cell at the start of each search, and never less than 2 ns. The largest time step is a tenth of the faster edge of the run, between 20 and 50 ps. A C-element's arcs carry a `when` on the other input, with rise and fall in separate timing groups, because Y rises only with the other input high and falls only with it low. Leakage agrees with a 20 us transient of the same state, and a transient read 20 ns after the change is several times too high (tests/test_characterise.py on sg13g2_dlhq_1). The unit tests run the latch path at one grid point on sg13g2_dlhq_1 and on ki_dicelat_1, against the kit's typ Liberty and the committed Liberty, and tests/test_kit_constraints.py runs the searches of sg13g2_dlhq_1 over the kit's whole constraint and width grid against the kit's typ Liberty.
+Every constraint and width run starts 0.3 ns before its first edge from the DC point of the transparent latch and ends a settle window after its last edge. The window is three times the slowest settling of Q and the storage nodes after a D edge, measured on the cell at the start of each search, and never less than 2 ns. The largest time step is a tenth of the faster edge of the run, between 20 and 50 ps. An arc run allows Q 0.6 ns plus 16 ns for each pF of load to finish each edge at typ, and 1.6 times that at the other corners, and a cell's description can raise the 0.6 ns (settle_ns, 1.2 ns for ki_mtxlat_1). A C-element's arcs carry a `when` on the other input, with rise and fall in separate timing groups, because Y rises only with the other input high and falls only with it low. Leakage agrees with a 20 us transient of the same state, and a transient read 20 ns after the change is several times too high (tests/test_characterise.py on sg13g2_dlhq_1). The unit tests run the latch path at one grid point on sg13g2_dlhq_1 and on ki_dicelat_1, against the kit's typ Liberty and the committed Liberty, and tests/test_kit_constraints.py runs the searches of sg13g2_dlhq_1 over the kit's whole constraint and width grid against the kit's typ Liberty.
 
 Each arc or set of leakage states is one ngspice process that loops over its points, changing the sources and the load in place with `alter` before each `tran`. Each constraint search (both D edges of a cell at one corner run as two) and each width search keeps one ngspice process open in pipe mode and decides its next run from the last one, so no round starts a process or reads the circuit again. Every process has its own folder under build/char/runs with a .spiceinit that sets one thread. The processes are spread over `nproc` workers, and the run counts and times are in doc/ci_budget.rst.
 
@@ -142,7 +142,7 @@ The settled states are written from the logic levels: every input combination of
 
 An upset holds its nodes at the wrong level while the errors spread as far as they can (only changes away from the settled level are taken), then releases them and lets every net settle. This is the worst order, and the upset recovers when every judged node ends at its settled level. The bench switch_CELL of signoff/kilt.toml (`python -m kilt.switchlevel CELL`) prints these figures for each cell, once, because no corner bears on it. The rows static_paths_CELL, matrix_tnu_recovery and matrix_control_recovery hold on the extracted netlists.
 
-The figures below were printed by `python -m kilt.switchlevel CELL` at commit 1e1023b, on the extracted netlists and on the schematic of ki_mtxlat_1. The sg13g2_dlhq_1 column comes from `python -m kilt.switchlevel sg13g2_dlhq_1 --netlist build/extracted/sg13g2_dlhq_1.spice --descriptions tests/cases`, run once.
+The figures below were printed by `python -m kilt.switchlevel CELL` on the extracted netlists, at commit 1e1023b for ki_cel2_1, ki_isst_1 and ki_dicelat_1 and at commit 9b152b5 for ki_mtxlat_1, whose figures are those of its schematic. The sg13g2_dlhq_1 column comes from `python -m kilt.switchlevel sg13g2_dlhq_1 --netlist build/extracted/sg13g2_dlhq_1.spice --descriptions tests/cases`, run once.
 
 | Figure | ki_cel2_1 | ki_isst_1 | ki_dicelat_1 | ki_mtxlat_1 | sg13g2_dlhq_1 |
 |---|---|---|---|---|---|
