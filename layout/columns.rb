@@ -74,7 +74,7 @@ module Columns
     end
 
     # NMOS and PMOS chains on the same columns, with each gate joined across the gap
-    def pair(column, n_widths, p_widths)
+    def transistors(column, n_widths, p_widths)
       n = chain(:nmos, column, n_widths)
       p = chain(:pmos, column, p_widths)
       n.each_with_index do |device, index|

@@ -13,13 +13,13 @@ WIDE_N = 640
 WIDE_P = 1120
 FEED = 300
 # empty columns after each C-element pair and after the ISST, which give the
-# router room; with none the nets of the matrix take ten times as many rounds
+# router room: with none after the pairs the nets take three times as long to
+# part, and with none at all they still share nodes after 200 rounds
 PAIR_GAP = 1
 ISST_GAP = 2
 
 layout, top = Row.start(NAME, WIDTH)
 sheet = Columns::Sheet.new(layout, top, ORIGIN)
-x = ->(column) { sheet.x(column) }
 n_top = Row::NMOS_BOTTOM + NARROW_N
 p_top = Row::PMOS_BOTTOM + NARROW_P
 every = (0...Columns::TRACK_Y.size).to_a
@@ -28,9 +28,9 @@ high = [3, 4, 5]
 below_top = (0..5).to_a
 
 # a drain strip across the gap, offered on the tracks given
-crossing = lambda do |net, column, rows, top_edge = p_top, bottom_edge = Row::NMOS_BOTTOM|
-  sheet.cross(column, bottom_edge == Row::NMOS_BOTTOM ? n_top : bottom_edge)
-  sheet.strip(net, column, rows, Row::NMOS_BOTTOM, top_edge)
+crossing = lambda do |net, column, rows|
+  sheet.cross(column, n_top)
+  sheet.strip(net, column, rows, Row::NMOS_BOTTOM, p_top)
 end
 
 # a region column whose NMOS and PMOS parts belong to different nets
@@ -49,8 +49,8 @@ end
 chain = lambda do |column, number|
   gate_b = "gate_b#{number}"
   gate_bb = "gate_bb#{number}"
-  sheet.pair(column, [NARROW_N], [NARROW_P])
-  sheet.pair(column + 4, [NARROW_N], [NARROW_P])
+  sheet.transistors(column, [NARROW_N], [NARROW_P])
+  sheet.transistors(column + 4, [NARROW_N], [NARROW_P])
   sheet.box(:metal1, sheet.x(column + 2) - Columns::STRIP, Row::NMOS_BOTTOM, sheet.x(column + 4) + Columns::STRIP, n_top)
   sheet.box(:metal1, sheet.x(column + 2) - Columns::STRIP, Row::PMOS_BOTTOM, sheet.x(column + 4) + Columns::STRIP, p_top)
   rails.call(column + 3)
@@ -66,7 +66,7 @@ end
 gates = lambda do |column, number, nodes|
   nodes.each_with_index do |(stored, fed), half|
     left = column + 6 * half
-    sheet.pair(left, [NARROW_N, NARROW_N], [NARROW_P, NARROW_P])
+    sheet.transistors(left, [NARROW_N, NARROW_N], [NARROW_P, NARROW_P])
     split.call(fed, "d_b", left)
     crossing.call(stored, left + 2, below_top)
     split.call("d_b", fed, left + 4)
@@ -78,7 +78,7 @@ end
 # C-elements: the input next to the rail is contacted in the gap, the one
 # next to the output above the PMOS
 celement = lambda do |column, output, first, second, mirrored|
-  sheet.pair(column, [NARROW_N, NARROW_N], [NARROW_P, NARROW_P])
+  sheet.transistors(column, [NARROW_N, NARROW_N], [NARROW_P, NARROW_P])
   ends = mirrored ? [column + 4, column] : [column, column + 4]
   gates = mirrored ? [column + 3, column + 1] : [column + 1, column + 3]
   rails.call(ends[0])
@@ -130,7 +130,7 @@ at += 12
 # devices, whose last region is VDD for the NMOS and VSS for the PMOS and so
 # runs on to straps of its own on either side
 isst = at
-sheet.pair(isst, [NARROW_N, NARROW_N], [NARROW_P, NARROW_P])
+sheet.transistors(isst, [NARROW_N, NARROW_N], [NARROW_P, NARROW_P])
 crossing.call("b4", isst, below_top)
 sheet.gate_top("a4", isst + 1, p_top)
 sheet.strip("stack_n", isst + 2, [0, 1], Row::NMOS_BOTTOM, n_top)
@@ -139,7 +139,7 @@ sheet.gate_gap("a2", isst + 3, n_top)
 rails.call(isst + 4)
 feed_n_top = Row::NMOS_BOTTOM + FEED
 feed_p_top = Row::PMOS_BOTTOM + FEED
-sheet.pair(isst + 6, [FEED, FEED], [FEED, FEED])
+sheet.transistors(isst + 6, [FEED, FEED], [FEED, FEED])
 split.call("stack_n", "stack_p", isst + 6)
 [isst + 6, isst + 8].each { |column| %i[nmos pmos].each { |kind| sheet.stub(column, kind) } }
 sheet.stub(isst + 10, :pmos)
@@ -166,8 +166,8 @@ at += 6
 # inputs (e3) are joined by poly in the gap under the output strip; e1
 # reaches the outer gates on both sides.
 out = at
-sheet.pair(out, [WIDE_N, WIDE_N], [WIDE_P, WIDE_P])
-sheet.pair(out + 6, [WIDE_N, WIDE_N], [WIDE_P, WIDE_P])
+sheet.transistors(out, [WIDE_N, WIDE_N], [WIDE_P, WIDE_P])
+sheet.transistors(out + 6, [WIDE_N, WIDE_N], [WIDE_P, WIDE_P])
 rails.call(out, wide_p_top)
 rails.call(out + 10, wide_p_top)
 [:nmos, :pmos].each do |kind|
@@ -177,6 +177,7 @@ rails.call(out + 10, wide_p_top)
   sheet.box(:metal1, sheet.x(out + 4) - Columns::STRIP, bottom, sheet.x(out + 6) + Columns::STRIP, bottom + width)
 end
 sheet.around(:metal1, out + 5, Columns::STRIP, wide_n_top, Row::PMOS_BOTTOM)
+# the bridge runs level with the bottom of the contact's poly pad, which leaves no notch
 sheet.box(:gatpoly, sheet.x(out + 3), Columns::GAP_CONTACT - Columns::POLY_PAD, sheet.x(out + 7), Columns::GAP_CONTACT - Columns::POLY_PAD + 130)
 sheet.gate_gap("e3", out + 3, wide_n_top)
 sheet.gate_gap("e1", out + 1, wide_n_top)
