@@ -63,6 +63,12 @@ def internal_nets(netlist, name):
     return sorted(nets - ports)
 
 
+def description_path(folder, name):
+    """folder/NAME/NAME.toml, as in cells/, or else folder/NAME.toml, as in tests/cases/."""
+    nested = Path(folder) / name / f"{name}.toml"
+    return nested if nested.is_file() else Path(folder) / f"{name}.toml"
+
+
 def read_description(description):
     path = Path(description)
     try:

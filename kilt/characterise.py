@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from kilt import measure, spice
-from kilt.cell import CellError, load_cell, stored_levels
+from kilt.cell import CellError, description_path, load_cell, stored_levels
 from kilt.measure import MeasureError
 from kilt.spice import SpiceError
 
@@ -823,9 +823,7 @@ def main(argv=None):
         where = [spice.corner(name) for name in arguments.corner]
         cells = []
         for name in arguments.cells:
-            description = Path(arguments.descriptions) / name / f"{name}.toml"
-            if not description.is_file():
-                description = Path(arguments.descriptions) / f"{name}.toml"
+            description = description_path(arguments.descriptions, name)
             lef = None if arguments.no_area else Path(arguments.lef) / f"{name}.lef"
             cells.append(load_cell(description, Path(arguments.extracted) / f"{name}.spice", lef))
         records, usage = characterise(cells, where, arguments.runs)

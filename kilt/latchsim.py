@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kilt import measure, spice, switchlevel
+from kilt.seu.strike import pacing, source_lines
 from kilt.cell import CellError, load_cell, stored_levels
 from kilt.characterise import pwl, ramp
 
@@ -24,8 +25,6 @@ QUIET_STEP = 0.02
 SETTLE = 3.0
 
 CHARGE = 100e-15
-RISE = 5e-12
-FALL = 50e-12
 STRIKE_AFTER = 2.0
 STRIKE_STOP = 5.0
 
@@ -110,33 +109,6 @@ def sizing(where, folder):
 
 # strikes in hold
 
-def strike_lines(node, at, high):
-    """A double-exponential strike of CHARGE, out of a node at 1 or into a node at 0, through a meter.
-
-    With both delays equal and I1 = 0, ngspice's EXP source gives I2 (exp(-t/tf) - exp(-t/tr)).
-    """
-    amplitude = CHARGE / (FALL - RISE)
-    meter = f"vmeter_{node} xdut.{node} strike_{node} 0" if high else f"vmeter_{node} strike_{node} xdut.{node} 0"
-    source = f"istrike_{node} strike_{node} vss" if high else f"istrike_{node} vdd strike_{node}"
-    return [meter, f"{source} exp(0 {amplitude:.6g} {at}n {RISE:g} {at}n {FALL:g})"]
-
-
-def pacing(at):
-    """A silent source whose corners put time points across the strike.
-
-    ngspice does not limit its step on a source's waveform, so without breakpoints the steps
-    grow across the 5 ps rise and the injected charge is 3% off at a 20 ps largest step.
-    """
-    times = [at] + [at + 0.0005 * 1.6**k for k in range(16)]
-    terms = " ".join(f"{time:.6g}n 0" for time in [0.0] + times)
-    return [f"vpace pace 0 pwl({terms})", "rpace pace 0 1meg"]
-
-
-def peak_current():
-    when = np.log(FALL / RISE) * RISE * FALL / (FALL - RISE)
-    return CHARGE / (FALL - RISE) * (np.exp(-when / FALL) - np.exp(-when / RISE))
-
-
 def strike(name, nodes, bit, folder, where=None):
     """Strikes the nodes together in hold with D moved away from the stored bit, and judges the cell 5 ns later."""
     where = where or spice.corner("typ")
@@ -152,7 +124,7 @@ def strike(name, nodes, bit, folder, where=None):
     }
     extra, meters = pacing(at), []
     for node in nodes:
-        extra += strike_lines(node, at, expected[node])
+        extra += source_lines(node, f"xdut.{node}", expected[node], CHARGE * 1e15, at)
         meters.append(f"i(vmeter_{node})")
     wave = simulate(cell, where, sources, stop, QUIET_STEP, folder, extra, meters)
     time = wave["time"]

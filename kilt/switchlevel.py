@@ -9,7 +9,7 @@ from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
-from kilt.cell import CellError, read_description
+from kilt.cell import CellError, description_path, read_description
 
 X = 2
 STRONG, WEAK, NONE = 2, 1, 0
@@ -827,9 +827,7 @@ def main(argv=None):
     parser.add_argument("--netlist", help="default: $SIGNOFF_NETLIST")
     parser.add_argument("--descriptions", default="cells", help="folder of NAME/NAME.toml, or of NAME.toml")
     arguments = parser.parse_args(argv)
-    description = Path(arguments.descriptions) / arguments.cell / f"{arguments.cell}.toml"
-    if not description.is_file():
-        description = Path(arguments.descriptions) / f"{arguments.cell}.toml"
+    description = description_path(arguments.descriptions, arguments.cell)
     try:
         netlist = arguments.netlist or os.environ["SIGNOFF_NETLIST"]
         analysis = analyse(netlist, description, arguments.cell)

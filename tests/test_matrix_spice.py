@@ -1,6 +1,7 @@
 import pytest
 
 from kilt import latchsim, spice, switchlevel
+from kilt.seu import strike
 
 CORNERS = ("typ", "slow", "hot")
 
@@ -43,7 +44,7 @@ def test_injected_charge(runs):
     for found in runs[1].values():
         for node in found["nodes"]:
             assert found["charge"][node] == pytest.approx(latchsim.CHARGE, rel=0.01), (found["cell"], found["bit"], node)
-            assert found["peak"][node] == pytest.approx(latchsim.peak_current(), rel=0.02), (found["cell"], found["bit"], node)
+            assert found["peak"][node] == pytest.approx(strike.peak_current(latchsim.CHARGE * 1e15), rel=0.02), (found["cell"], found["bit"], node)
 
 
 @pytest.mark.parametrize("bit", (0, 1))
