@@ -61,7 +61,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - With one critical-charge row for all cells, the fault re-simulates 51 nodes, two stored values and 13 runs each at every corner, about 9 minutes.
      - medium
      - Critical charge has one row for each cell, and the fault is aimed at the row of ki_dicelat_1. A 100 fC strike is tried first, so a node that does not flip costs one run.
-     - Not covered yet. The strike and critical-charge issue covers it with the polarity fault aimed at the critical-charge row of ki_dicelat_1.
+     - The fault strike_polarity of signoff/kilt.toml reverses the strike current in kilt/seu/strike.py and fails critical_charge_found_ki_dicelat_1 alone. The bench strikes each node at 100 fC first and searches Qcrit only where that run crossed VDD/2, so under the fault each case costs one run. The ``signoff run`` of the strike issue caught it.
    * - R11 Scalar minimum pulse width
      - sg13g2_dlhq_1 needs 0.080 ns at a GATE slew of 0.0186 ns and 4.138 ns at 2.507 ns. The cell must work at the Liberty width and fail 30% below it, which one number cannot meet over a factor of 50 in width.
      - medium
@@ -81,7 +81,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - A bisection on sg13g2_dlhq_1 with the wrong current direction for qint_b returned 100 fC, the top of the range, as if the node were immune.
      - medium
      - A node that does not flip at 100 fC is a failure of the bench and is never reported as a Qcrit.
-     - Not covered yet. The strike and critical-charge issue covers it with the polarity fault aimed at the critical-charge row of ki_dicelat_1.
+     - The fault strike_polarity of signoff/kilt.toml reverses the strike current in kilt/seu/strike.py and fails critical_charge_found_ki_dicelat_1 alone. The bench strikes each node at 100 fC first and searches Qcrit only where that run crossed VDD/2, so under the fault each case costs one run. The ``signoff run`` of the strike issue caught it.
    * - R15 ngspice ignores OMP_NUM_THREADS
      - A run with OMP_NUM_THREADS=1 still used two threads.
      - low
@@ -106,7 +106,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - The Qcrit runs alone came to about 4,000 over three corners, and the upset-charge bisection and the second recovery run added more. The matrix latch alone came near 66 CPU-minutes.
      - high
      - The upset charge is searched only for nodes that a 100 fC strike upsets, in 8 steps from Qcrit, and the strike line of the budget is an underestimate until the strike issue measures it.
-     - Not covered yet. The strike and critical-charge issue measures the strike runs into doc/ci_budget.rst.
+     - doc/ci_budget.rst (Strike benches) gives the runs and the ngspice job time of every strike bench at each corner: 12.9 CPU-minutes for the four cells at three corners, against the 15 allowed for single strikes. The upset charge is searched only where 100 fC upsets the data, in 8 steps from Qcrit (kilt/seu/strike.py, search).
    * - R18 Long quiet phases cost as much as switching
      - ngspice's largest step defaults to the print step, so a 30 ns run of sg13g2_dlhq_1 took 1.27 s at a 10 ps step and 0.18 s with a 200 ps largest step.
      - medium
@@ -116,7 +116,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - ``signoff`` counts a fault as caught only when an item goes from pass to fail. A bench that exits with an error gives no value, and a fault whose build fails counts as not caught.
      - medium
      - Benches print counts and exit with an error only when ngspice fails, and the swap fault's build is ``make layout`` alone.
-     - Partly. isst_current exits with an error only when ngspice fails or its output cannot be read, including a state that settles on the other stored value, which tests/test_isst.py covers. The counting benches and the swap fault come with the DICE latch and strike issues.
+     - isst_current exits with an error only when ngspice fails or its output cannot be read, including a state that settles on the other stored value, which tests/test_isst.py covers. The strike benches print a node with no crossing at 100 fC as a count (no_crossing) and exit with an error only when ngspice fails or the node list is short, and tests/test_strike.py (test_crossing_just_inside_and_just_past_the_largest_charge) has a node that needs 101 fC reported as not crossing rather than stopping. The swap fault's build is ``make layout`` alone.
    * - R20 Switch-level rule that could not restore a Schmitt trigger
      - With b4 of the matrix holding 1 and upset to 0, the rail-side PMOS pair and the feedback PMOS all conduct. A rule of "both rails means unknown" left b4 unknown for good, so a wiring that recovers in a C-element model showed 848 unrecovered upsets and transparent writes that never completed.
      - high
@@ -156,17 +156,17 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - A 100 fC strike on a1 or e1 of the matrix latch, or on x2 of the DICE latch, moves Q past VDD/2 for a few hundred picoseconds while the cell keeps its data, and a rule that judges Q only 5 ns later counts the case as held.
      - high
      - A case holds only if Q never crosses VDD/2. Each hardened latch drives Q from an inverting C-element on two like-valued storage nodes that no single strike moves together (e1 and e3, x2 and x4).
-     - Partly. ki_mtxlat_1 drives Q from a C-element on e1 and e3. ``python -m kilt.latchsim`` strikes a1 and e1 alone with 100 fC on the schematic at typ, and tests/test_matrix_spice.py (test_matrix_single_strike_keeps_q) requires Q never to cross VDD/2 there. ki_dicelat_1 still drives Q from an inverter on x2, and the strike bench that applies the rule to every case is not written yet.
+     - Partly. ki_mtxlat_1 drives Q from a C-element on e1 and e3. ``python -m kilt.latchsim`` strikes a1 and e1 alone with 100 fC on the schematic at typ, and tests/test_matrix_spice.py (test_matrix_single_strike_keeps_q) requires Q never to cross VDD/2 there. The strike benches judge every single strike by the rule (kilt/seu/strike.py, judge), tests/test_strike.py (test_q_that_crosses_and_returns_is_not_held) has a Q that crosses and returns beside one that stays, and single_strike_upsets_ki_mtxlat_1 passes at three corners on the extracted netlist. ki_dicelat_1 still drives Q from an inverter on x2, and its row stands pending.
    * - R28 A strike bench that finds no node passes its rows
      - A node finder that returns a short or empty list makes the strike bench print zero misses.
      - medium
      - The bench prints nodes_struck and stops with an error when it finds fewer storage or control nodes than the cell's description lists.
-     - Not covered yet. The strike bench is not written.
+     - The bench prints nodes_struck and stops with an error when it finds fewer storage or control nodes than the description lists (kilt/seu/strike.py, Bench). tests/test_strike.py (test_fewer_nodes_than_the_description, test_netlist_without_storage) covers a description with one control node and one storage node too many and a netlist with no storage node.
    * - R29 No source for each node's Qcrit in the multiple-node strikes
      - The pairs and triples strike at twice each node's Qcrit, which only the single-strike bench finds, and benches run in no stated order.
      - medium
      - The pairs and triples are part of the same bench, which finds each Qcrit once.
-     - Not covered yet. The strike bench is not written.
+     - Partly. The strike bench writes each node's Qcrit and upset charge for every hold state to strikes.json in its run folder, for the pairs and triples to reuse. The multiple-node strikes are not written.
    * - R30 The adjacency deck measured storage nodes only
      - A pair strike on the two GATE chains (finding R22) would never be struck, and a control node's sensitive drains do not follow the stored value.
      - low

@@ -28,8 +28,8 @@ UPSET_STEPS = 8
 STRIKE_AT = 0.1
 WATCH = 0.5
 JUDGE = 5.0
-WATCH_STEP = 0.005
-JUDGE_STEP = 0.02
+WATCH_STEP = 0.01
+JUDGE_STEP = 0.05
 
 
 class StrikeError(Exception):
