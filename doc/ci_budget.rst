@@ -244,3 +244,31 @@ The projection scales the measured job time of the three corners by the transist
      - 35.4
 
 35 CPU-minutes is below the 40 that the architecture allows for characterisation. The scaling leaves out the reset arcs and the recovery and removal searches of ki_dicelat_2 and the clock arcs of ki_dicedff_1, so plan:budget:latch_searches stays in signoff/pending until those cells are characterised. On a 2-core machine the 19.6 CPU-minutes of the four drawn cells would take about 10 minutes of wall time.
+
+Strike benches
+--------------
+
+Each strike bench strikes every storage and control node in each hold state in its own ngspice process in pipe mode, from the DC point of the state, and alters the strike's charge before each run. A run at 100 fC and a run at twice Qcrit each last 5 ns after the strike at a largest step of 50 ps, and each of the 12 Qcrit trials lasts 0.5 ns at 10 ps. The upset charge adds 8 runs of 5 ns where 100 fC upsets the data. The processes of one bench are spread over ``nproc`` workers.
+
+The runs below were ``python -m kilt.seu.strike CELL --netlist build/extracted/CELL.spice --corner CORNER`` for the four cells at three corners, one after another, on the 8-core machine with nothing else running, on the code of commit b192b5b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Runs at typ, slow, hot
+     - ngspice job time at typ, slow, hot (s)
+   * - ki_cel2_1
+     - 176, 176, 168
+     - 7.2, 8.2, 6.9
+   * - ki_isst_1
+     - 176, 168, 160
+     - 8.9, 9.6, 8.0
+   * - ki_dicelat_1
+     - 200, 200, 200
+     - 16.4, 19.7, 16.4
+   * - ki_mtxlat_1
+     - 672, 672, 672
+     - 206.6, 220.4, 187.2
+
+The four cells took 715.5 s of ngspice job time, 11.9 CPU-minutes, against the 15 that the architecture allows for single strikes, and ki_mtxlat_1 took 86% of it. In a one-off comparison, the same code with largest steps of 20 ps (judged runs) and 5 ps (Qcrit runs) took 961.5 s, 16.0 CPU-minutes, and the two settings differed by at most 0.53% in any node's Qcrit and 1.07% in any upset charge, at every cell and corner. In a single process, one judged run of the matrix latch took 0.75 s at 20 ps and 0.28 s at 50 ps, because the 5 ns after a strike are mostly quiet. ``signoff run`` runs the strike benches of the four cells at three corners once, and the fault strike_polarity runs the bench of ki_dicelat_1 again at three corners, where each case costs one run.

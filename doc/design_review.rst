@@ -106,7 +106,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - The Qcrit runs alone came to about 4,000 over three corners, and the upset-charge bisection and the second recovery run added more. The matrix latch alone came near 66 CPU-minutes.
      - high
      - The upset charge is searched only for nodes that a 100 fC strike upsets, in 8 steps from Qcrit, and the strike line of the budget is an underestimate until the strike issue measures it.
-     - doc/ci_budget.rst (Strike benches) gives the runs and the ngspice job time of every strike bench at each corner: 12.9 CPU-minutes for the four cells at three corners, against the 15 allowed for single strikes. The upset charge is searched only where 100 fC upsets the data, in 8 steps from Qcrit (kilt/seu/strike.py, search).
+     - doc/ci_budget.rst (Strike benches) gives the runs and the ngspice job time of every strike bench at each corner: 11.9 CPU-minutes for the four cells at three corners, against the 15 allowed for single strikes. The upset charge is searched only where 100 fC upsets the data, in 8 steps from Qcrit (kilt/seu/strike.py, search).
    * - R18 Long quiet phases cost as much as switching
      - ngspice's largest step defaults to the print step, so a 30 ns run of sg13g2_dlhq_1 took 1.27 s at a 10 ps step and 0.18 s with a 200 ps largest step.
      - medium

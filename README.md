@@ -84,7 +84,7 @@ Delays are at 0.0966 ns input slew and 0.0234 pF, and setup and hold at 0.0186 n
 - ki_mtxlat_1 and ki_dicelat_1, from lib/ at commit 9b152b5, characterised on the netlists that `signoff extract` wrote for their layouts. The schematic row of ki_mtxlat_1 gives D to Q on its schematic without parasitics, from the run of `python -m kilt.latchsim` at commit 50b9c18 (typ), so the two rows show what the layout's wiring added.
 - sg13g2_dlhq_1 at typ, from the kit's own typ Liberty (sg13g2_stdcell_typ_1p20V_25C). The kit has no Liberty at 1.20 V and 125 C, so the hot leakage of sg13g2_dlhq_1 comes from `python -m kilt.characterise sg13g2_dlhq_1 --corner hot --corner typ --descriptions tests/cases --no-area`, run once on its extracted netlist. That run gave 334.2 pW mean and 383.0 pW worst at typ, against the kit's 368.5 pW and 417.2 pW.
 - The triplicated bit is three sg13g2_dlhq_1 on one D and GATE with the voter that the flow's synthesis made for block/kilt_block.v: two sg13g2_nor2_1 and one sg13g2_a21oi_1. Its figures come from `python -m kilt.triplicated` on the kit's typ Liberty at commit 4dfb3dc. That command interpolates each arc's table at the slew and pin load it sees, without wire, and takes the latest arc into each voter cell. Setup and hold are those of each sg13g2_dlhq_1. Its hot leakage is left open, because the kit has no hot Liberty for the voter cells; three sg13g2_dlhq_1 alone give 39,492 pW and 48,189 pW there.
-- The switch-level rows come from the table of the switch-level section. The bench analyses one cell, so it was not run on the triplicated bit.
+- The switch-level and strike rows come from the tables of their sections. Those benches analyse one cell, so they were not run on the triplicated bit, whose voter would mask the upset of one copy.
 
 | Figure | ki_mtxlat_1 | ki_dicelat_1 | sg13g2_dlhq_1 | Triplicated bit |
 |---|---|---|---|---|
@@ -96,6 +96,8 @@ Delays are at 0.0966 ns input slew and 0.0234 pF, and setup and hold at 0.0186 n
 | Hold, D rising and falling (ns) | -0.363, -0.432 | -0.076, -0.232 | -0.095, -0.037 | -0.095, -0.037 |
 | Leakage at typ, mean and worst state (pW) | 818.3, 961.7 | 423.3, 557.9 | 368.5, 417.2 | 1,353.9, 1,497.0 |
 | Leakage at hot, mean and worst state (pW) | 22,059, 30,694 | 18,820, 28,172 | 13,164, 16,063 | not measured |
+| Strikes at typ: least Qcrit and least upset charge (fC) | 8.42, none up to 100 | 7.79, 28.92 | 7.32, 9.13 | not run |
+| Strikes at typ: single strikes not held | 0 | 15 | 14 | not run |
 | Switch level: unrecovered storage upsets (single, double, triple) | 0 (0, 0, 0) | 28 (8, 12, 8) | 6 (4, 2, 0) | not run |
 | Switch level: control upsets and control pairs unrecovered | 0 and 5 | 4 and 18 | 3 and 10 | not run |
 
@@ -181,6 +183,85 @@ Each of the 32 ways to drop one interlock (one C-element input moved onto the no
 | e3 | d2 onto d3 | 35 | d3 onto d2 | 27 |
 | e4 | d3 onto d4 | 16 | d4 onto d3 | 31 |
 
+## Strike benches
+
+kilt/seu/strike.py strikes every storage and control node of a cell, as the switch-level analysis finds them in the netlist that `signoff extract` writes, never from their names. The strike is a double-exponential current (5 ps and 50 ps) from ngspice's EXP source, whose integral is the charge asked for. A node at 1 is struck on its NMOS drains with the current leaving it, and a node at 0 on its PMOS drains with the current entering it. A latch is struck in hold with D opposite the stored value, and a C-element in each state with A and B apart, for both values of Y. Each run starts at the DC point of the state, seeded with the node voltages at the end of a transient that writes it, and the strike lands 0.1 ns into the run.
+
+For each node and state, one ngspice process in pipe mode runs every strike, altering the charge in place:
+
+| Run | Length after the strike | Judges |
+|---|---|---|
+| 100 fC | 5 ns, largest step 50 ps | whether the node crosses VDD/2 (a node that does not is counted in no_crossing), and the cell |
+| Qcrit, 12 halvings of 0 to 100 fC (0.024 fC) | 0.5 ns, largest step 10 ps | the least charge at which the node crosses VDD/2 |
+| 2 Qcrit | 5 ns | the cell |
+| Upset charge, 8 halvings of Qcrit to 100 fC, only where 100 fC upsets the data | 5 ns | the least charge after which Q or a storage node ends on the other side of VDD/2 |
+
+A judged strike holds when Q never crosses VDD/2 and every storage node ends within 10% of VDD of its voltage before the strike. A glitch on Q that returns is no hold, because it reaches whatever Q drives (finding R27). The bench strike_CELL of signoff/kilt.toml (`python -m kilt.seu.strike CELL`, at every corner) prints these figures and a table of every node and state, and writes each node's Qcrit and upset charge to strikes.json in its run folder for the multiple-node strikes to reuse. It stops with an error when ngspice fails or when it finds fewer storage or control nodes than the cell's description lists (finding R28), and at no other time.
+
+| Figure | Meaning |
+|---|---|
+| nodes_struck | storage and control nodes found |
+| no_crossing | nodes that a 100 fC strike does not move past VDD/2 |
+| least_qcrit_fc, least_upset_charge_fc | least over every node and state (upset: 100 where nothing upsets) |
+| single_upsets | judged strikes at 2 Qcrit and at 100 fC that do not hold |
+| single_data_upsets | those of them that leave Q or a storage node on the other side of VDD/2 |
+| q_glitch_ps | the longest time Q spent past VDD/2 in any judged strike |
+
+The rows critical_charge_found_CELL bound no_crossing at 0 for the four cells, and single_strike_upsets_CELL bound single_upsets at 0 for ki_dicelat_1 and ki_mtxlat_1. The fault strike_polarity reverses the strike current in a copy, and critical_charge_found_ki_dicelat_1 must then fail.
+
+The figures below were printed by `signoff run signoff/kilt.toml --only spec` at commit b192b5b, on the extracted netlists. The sg13g2_dlhq_1 rows come from `python -m kilt.seu.strike sg13g2_dlhq_1 --descriptions tests/cases --netlist build/extracted/sg13g2_dlhq_1.spice --corner CORNER` at the same commit, run once for each corner.
+
+| Cell | Corner | Least Qcrit (fC) | Least upset charge (fC) | Single strikes not held | Of them, data upsets | Longest time of Q past VDD/2 (ps) |
+|---|---|---|---|---|---|---|
+| ki_cel2_1 | typ | 4.44 | 5.19 | 16 | 14 | 4,995 |
+| ki_cel2_1 | slow | 3.39 | 4.15 | 16 | 14 | 4,995 |
+| ki_cel2_1 | hot | 4.49 | 4.87 | 16 | 13 | 4,995 |
+| ki_isst_1 | typ | 5.20 | 5.94 | 16 | 14 | 4,995 |
+| ki_isst_1 | slow | 4.05 | 4.80 | 16 | 13 | 4,995 |
+| ki_isst_1 | hot | 5.22 | 5.59 | 16 | 12 | 4,995 |
+| ki_dicelat_1 | typ | 7.79 | 28.92 | 15 | 8 | 4,933 |
+| ki_dicelat_1 | slow | 5.59 | 21.32 | 14 | 8 | 4,894 |
+| ki_dicelat_1 | hot | 7.57 | 28.17 | 14 | 8 | 4,920 |
+| ki_mtxlat_1 | typ | 8.42 | none up to 100 | 0 | 0 | 0 |
+| ki_mtxlat_1 | slow | 6.10 | none up to 100 | 0 | 0 | 0 |
+| ki_mtxlat_1 | hot | 8.25 | none up to 100 | 0 | 0 | 0 |
+| sg13g2_dlhq_1 | typ | 7.32 | 9.13 | 14 | 14 | 4,984 |
+| sg13g2_dlhq_1 | slow | 5.44 | 7.29 | 14 | 14 | 4,981 |
+| sg13g2_dlhq_1 | hot | 7.37 | 8.82 | 14 | 14 | 4,981 |
+
+The C-elements have no redundancy, so a strike of a few femtocoulombs on either storage node flips them, and a time of about 5 ns of Q past VDD/2 is a flip that lasted to the end of the run. The matrix latch held every single strike up to 100 fC at every corner, on storage and control nodes alike, and Q never crossed VDD/2. Every storage node of ki_dicelat_1 also held its data up to 100 fC, but Q crossed VDD/2 after strikes on x2, which drives it through an inverter, and on x1 and x3, which pull x2 with them, and about 29 fC (21 fC at slow) on gate_b or gate_bb opened every transmission gate and wrote D. Its row single_strike_upsets_ki_dicelat_1 therefore stands in signoff/pending with these cases. sg13g2_dlhq_1 lost its data at 9.1 fC (qint holding 1) at typ.
+
+Qcrit and upset charge of every node at typ, from the same runs:
+
+| ki_dicelat_1 node | Qcrit holding 0 (fC) | Qcrit holding 1 (fC) | Upset charge holding 0 (fC) | Upset charge holding 1 (fC) |
+|---|---|---|---|---|
+| x1 | 12.04 | 8.23 | none up to 100 | none up to 100 |
+| x2 | 9.18 | 13.09 | none up to 100 | none up to 100 |
+| x3 | 12.08 | 7.86 | none up to 100 | none up to 100 |
+| x4 | 7.79 | 11.45 | none up to 100 | none up to 100 |
+| gate_b | 19.48 | 19.48 | 28.9 | 30.2 |
+| gate_bb | 20.83 | 20.83 | 30.7 | 33.5 |
+
+| sg13g2_dlhq_1 node | Qcrit holding 0 (fC) | Qcrit holding 1 (fC) | Upset charge holding 0 (fC) | Upset charge holding 1 (fC) |
+|---|---|---|---|---|
+| qint | 10.64 | 7.32 | 12.7 | 9.1 |
+| qint_b | 21.58 | 27.27 | 36.3 | 36.4 |
+| gate_b | 16.46 | 16.09 | 27.2 | 24.0 |
+| gate_bb | 23.36 | 23.54 | none up to 100 | 31.6 |
+
+No node of ki_mtxlat_1 was upset up to 100 fC. Its Qcrit ranges from 8.42 fC (d4 holding 1) to 27.47 fC (e1 holding 1):
+
+| ki_mtxlat_1 nodes | Qcrit holding 0 (fC) | Qcrit holding 1 (fC) |
+|---|---|---|
+| a1, a2, a3, a4 | 13.26, 12.11, 12.55, 10.99 | 14.84, 13.50, 14.01, 12.45 |
+| b1, b2, b3, b4 | 10.96, 11.77, 12.52, 15.36 | 9.23, 10.03, 10.64, 13.23 |
+| c1, c2, c3, c4 | 10.62, 12.67, 12.52, 11.01 | 12.35, 14.53, 14.50, 12.96 |
+| d1, d2, d3, d4 | 13.38, 11.50, 13.38, 10.18 | 11.43, 9.67, 11.40, 8.42 |
+| e1, e2, e3, e4 | 24.41, 17.14, 22.46, 15.94 | 27.47, 19.70, 25.46, 18.26 |
+| gate_b1, gate_b2, gate_bb1, gate_bb2 | 14.79, 13.89, 17.04, 16.31 | 15.19, 14.28, 16.65, 15.92 |
+
+tests/test_strike.py checks the injected charge against the ngspice integral of the source current (within 1%, both directions), Qcrit against C VDD / 2 for a 10 fF node held by 100 Mohm (within 2%), a node that crosses at 99 fC beside one that needs 101 fC, and the Qcrit of qint_b of sg13g2_dlhq_1 holding 0 against a deck that strikes it 2 ns after GATE falls and bisects the charge in ngspice's own control language (within 2%). The per-node figures for pairs and triples, the adjacency deck and the row matrix_adjacent_triples come with the multiple-node strikes.
+
 ## Routed block
 
 block/ holds a small design that OpenROAD-flow-scripts places and routes on the kit's ihp-sg13g2 platform with our LEF, Liberty (typ, and slow for the slow corner) and GDS from build/. Two ki_cel2_1 filter SETs on the inputs a_in and b_in, each against a delayed copy of its own input (a kit delay cell for a_in, two kit buffers for b_in), and ki_isst_1 filters c_in against c_in through a kit delay cell (sg13g2_dlygate4sd3_1). Four bits of data, mixed with the filtered inputs by kit logic, are held in a bank of three sg13g2_dlhq_1 per bit with a majority voter, which is how the payload group hardens its latches today, and beside it in a bank of ki_dicelat_1 and a bank of ki_mtxlat_1 on the same data and gate nets. Three more ki_cel2_1 report when the four voted bits agree. The latch enable (gate) is the block's only clock, and no clock reaches a C-element input, because clock tree synthesis would then treat the C-element's output as a clock net.
@@ -230,7 +311,7 @@ The brief allows Magic or klayout-pex for extraction. The project characterises 
 |---|---|
 | cells/CELL/ | schematic (CDL), layout macro and Verilog behaviour of one cell |
 | layout/ | Ruby row template, device helper, column grid and the track router of ki_mtxlat_1 |
-| kilt/ | Python package: cell descriptions, LEF generator, ngspice runner, characteriser, Liberty writer, Verilog generator, switch-level analysis, matrix wiring search and the schematic simulations of the matrix latch |
+| kilt/ | Python package: cell descriptions, LEF generator, ngspice runner, characteriser, Liberty writer, Verilog generator, switch-level analysis, matrix wiring search, the schematic simulations of the matrix latch and the strike benches (kilt/seu) |
 | lef/ | committed LEF abstracts, written by `python3 -m kilt.lef` |
 | lib/ | committed Liberty for typ, slow and hot, written by `python -m kilt.liberty` |
 | verilog/ | committed Verilog with specify blocks, written by `python3 -m kilt.verilog` |
