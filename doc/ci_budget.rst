@@ -40,7 +40,7 @@ In that run the characterisation took 48.6 s of wall time on 8 workers, and ki_d
 
 A later run of ``bash .ci/run`` with ``CI=true`` and an empty HOME, on a clean clone of commit 7b51003 with nothing else running, took 376 s in all. Its steps took 3 s for the Debian packages, 34 s for the Python environment, 12 s for the layout, 1 s each for the LEF and the extraction, 103 s for the unit tests (215), 60 s for characterisation and Liberty, 4 s for the Verilog, 100 s for the routed block and 58 s for ``signoff run``. ki_mtxlat_1 is not drawn, so the characterisation in CI still covers the three drawn cells, and the matrix latch adds no CI time yet.
 
-The first run with ki_mtxlat_1 drawn was ``bash .ci/run`` with ``CI=true`` and an empty HOME, on a clean clone of commit 0b9c897 on the 8-core machine, and took 624 s in all. Its steps took 3 s for the Debian packages, 24 s for the Python environment, 50 s for the layout (the matrix latch's macro routes its nets in about 35 s), 1 s for the LEF, 2 s for the extraction, 104 s for the unit tests (227), 220 s for characterisation and Liberty, 3 s for the Verilog, 127 s for the routed block and 90 s for ``signoff run``. The characterisation took 219.5 s of wall time on 8 workers, and ki_mtxlat_1 took 379.2 s (typ), 459.5 s (slow) and 291.7 s (hot) of ngspice job time in it, about a fifth more than in the quiet run of the projection below. ``signoff run`` builds the dropped-interlock fault's layout again, which routes the matrix latch a second time.
+The first run with ki_mtxlat_1 drawn was ``bash .ci/run`` with ``CI=true`` and an empty HOME, on a clean clone of commit 0b9c897 on the 8-core machine, and took 624 s in all. Its steps took 3 s for the Debian packages, 24 s for the Python environment, 50 s for the layout (the matrix latch's macro routes its nets in about 35 s), 1 s for the LEF, 2 s for the extraction, 104 s for the unit tests (227), 220 s for characterisation and Liberty, 3 s for the Verilog, 127 s for the routed block and 90 s for ``signoff run``. The characterisation took 219.5 s of wall time on 8 workers, and ki_mtxlat_1 took 379.2 s (typ), 459.5 s (slow) and 291.7 s (hot) of ngspice job time in it, about a fifth more than in the quiet run of the projection below. ``signoff run`` builds the dropped-interlock fault's layout again, which routes the matrix latch a second time. With the strike benches, the run of ``bash .ci/run`` on a clean clone of commit 7efb17d (same machine, CI=true, empty HOME) took 582 s in all: 35 s for the layout, 72 s for the unit tests (248), 189 s for characterisation and Liberty, 100 s for the routed block and 157 s for ``signoff run``, 67 s more than before for the strike benches and the polarity fault.
 
 Characterisation
 ----------------

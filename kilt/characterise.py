@@ -659,14 +659,7 @@ def upward(trial, floor, steps, tries=BRACKET_TRIES):
         span *= 2
     else:
         raise CharacteriseError(f"no pass up to {floor + span / 2:.4g} ns")
-    low, high = floor, floor + span
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if trial(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    return measure.least_passing(trial, floor, floor + span, steps)
 
 
 def widest(found):

@@ -73,3 +73,15 @@ def settled(levels, expected, vdd):
         if level is None or not np.isfinite(level) or abs(level - bit * vdd) > SETTLED_SHARE * vdd:
             wrong.append(node)
     return wrong
+
+
+def least_passing(passes, low, high, steps):
+    """The least value in (low, high] at which passes(value) holds, to (high - low) / 2**steps,
+    reported at the passing end; passes(high) is known to hold."""
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kilt import spice, switchlevel
+from kilt import measure, spice, switchlevel
 from kilt.cell import CellError, load_cell
 from kilt.seu import strike
 from kilt.seu.strike import Bench, Case, Outcome, StrikeError
@@ -100,7 +100,7 @@ def test_wave_without_a_probe():
 
 def case(node, qcrit, upset=None, glitch=0.0, held=True, crossed=True):
     outcome = Outcome(crossed, glitch, held, not held and upset is not None)
-    return Case(node, node, "hold", 0, True, "n", crossed, qcrit, upset, {"largest": outcome})
+    return Case(node, "hold", 0, True, "n", crossed, qcrit, upset, {"largest": outcome})
 
 
 @pytest.mark.parametrize("order", (1, -1))
@@ -122,8 +122,8 @@ def test_no_upset_reads_the_largest_charge_and_a_miss_is_counted_once():
 
 
 def test_bisection_ends_at_the_failing_side():
-    assert strike.bisect(lambda charge: charge >= 30.0, 0.0, 100.0, 12) == pytest.approx(30.0, abs=100 / 4096)
-    assert strike.bisect(lambda charge: charge >= 30.0, 0.0, 100.0, 12) >= 30.0
+    found = measure.least_passing(lambda charge: charge >= 30.0, 0.0, 100.0, 12)
+    assert found == pytest.approx(30.0, abs=100 / 4096) and found >= 30.0
 
 
 # the bench on a cell

@@ -17,9 +17,11 @@ from kilt.characterise import CharacteriseError
 from kilt.settled import corner_from_environment
 from kilt.spice import SpiceError
 
-# the double-exponential current of the strike, in seconds
+# time constants of the double-exponential current, in seconds
 RISE = 5e-12
 FALL = 50e-12
+
+# charges in fC
 LARGEST = 100.0
 QCRIT_STEPS = 12
 UPSET_STEPS = 8
@@ -125,18 +127,6 @@ def least(values, nothing):
     return min(found) if found else nothing
 
 
-def bisect(fails, low, high, steps):
-    """The least charge in (low, high] at which fails(charge) holds, to (high - low) / 2**steps,
-    reported at the failing end; fails(high) is known to hold."""
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if fails(middle):
-            high = middle
-        else:
-            low = middle
-    return high
-
-
 class Striker:
     """One ngspice process in pipe mode on a deck with a strike source named `node`, which every
     strike alters in place; called with a charge in fC, it returns the Outcome of one run."""
@@ -185,10 +175,10 @@ def search(strike):
     found = Searched(largest.crossed, outcomes={"largest": largest})
     if not largest.crossed:
         return found
-    found.qcrit = bisect(lambda charge: strike(charge, WATCH, WATCH_STEP).crossed, 0.0, LARGEST, QCRIT_STEPS)
+    found.qcrit = measure.least_passing(lambda charge: strike(charge, WATCH, WATCH_STEP).crossed, 0.0, LARGEST, QCRIT_STEPS)
     found.outcomes["double"] = strike(min(2 * found.qcrit, LARGEST))
     if largest.data_upset:
-        found.upset = bisect(lambda charge: strike(charge).data_upset, found.qcrit, LARGEST, UPSET_STEPS)
+        found.upset = measure.least_passing(lambda charge: strike(charge).data_upset, found.qcrit, LARGEST, UPSET_STEPS)
     return found
 
 
@@ -197,7 +187,6 @@ def search(strike):
 @dataclass
 class Case:
     node: str
-    label: str
     state: str
     stored: int
     high: bool
@@ -280,7 +269,7 @@ class Bench:
                     raise StrikeError(f"{self.cell.name}: the state {when} gave no voltage for {node}")
                 high = seed[node] > self.where.vdd / 2
                 kind = "n" if high else "p"
-                case = Case(node, node, when, bit, high, kind)
+                case = Case(node, when, bit, high, kind)
                 if kind in self.kinds.get(node, set()):
                     found.append((case, last, seed))
                 else:
@@ -344,7 +333,7 @@ def table(cases):
             return f"{text}, Q {outcome.q_glitch * 1e3:.0f} ps"
         qcrit = "no crossing" if not case.crossed_at_largest else f"{case.qcrit:.3f}"
         upset = "none" if case.upset is None else f"{case.upset:.2f}"
-        lines.append(f"{case.label:<11} {case.state:<16} {case.kind}-type  {qcrit:>10}  {upset:>10}  {verdict('double'):<20} {verdict('largest')}")
+        lines.append(f"{case.node:<11} {case.state:<16} {case.kind}-type  {qcrit:>10}  {upset:>10}  {verdict('double'):<20} {verdict('largest')}")
     return lines
 
 
