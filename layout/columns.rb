@@ -28,6 +28,7 @@ module Columns
   # gate contacts in the gap: one poly pad, and a Metal1 box that reaches
   # down to track 2 or up to track 3
   GAP_CONTACT = 1560
+  SPLIT_CONTACT = 1530
   GAP_BOX = { 2 => [1245, 1660], 3 => [1450, 1865] }
   # gate contacts above a PMOS no higher than 2.70 um
   TOP_CONTACT = 3170
@@ -137,15 +138,26 @@ module Columns
       pin(net, "#{net}@#{column}", candidates)
     end
 
-    # a gate contacted in the gap, between neighbours whose NMOS ends at n_top
-    def gate_gap(net, column, n_top, rows = GAP_ROWS)
+    # a gate contacted in the gap, between neighbours whose NMOS ends at n_top; a gate
+    # turned back onto the column before it (reach) runs there on poly
+    def gate_gap(net, column, n_top, rows = GAP_ROWS, reach: nil, contact: GAP_CONTACT)
       rows = rows.select { |row| GAP_BOX[row][0] - n_top >= 180 }
       raise "gate #{net} at column #{column} has no track in the gap" if rows.empty?
-      contact_poly(column, GAP_CONTACT)
+      contact_poly(column, contact)
+      box(:gatpoly, x(column), contact - POLY_PAD, x(reach) + POLY_HALF, contact + POLY_PAD) if reach
       candidates = rows.map do |row|
         Tracks::Candidate.new(column, row, -> { around(:metal1, column, PAD, *GAP_BOX[row]) })
       end
       pin(net, "#{net}@#{column}", candidates)
+    end
+
+    # a gate column whose NMOS and PMOS take different nets: the NMOS gate runs up into the gap
+    # to a contact low enough to keep 0.18 um from the PMOS gate's end (Gat.b), and the PMOS
+    # gate is contacted above its diffusion
+    def split_gate(n_net, p_net, column, n_top, p_top)
+      around(:gatpoly, column, POLY_HALF, n_top, SPLIT_CONTACT)
+      gate_gap(n_net, column, n_top, [3], contact: SPLIT_CONTACT)
+      gate_top(p_net, column, p_top)
     end
 
     # a gate contacted above its PMOS
@@ -170,6 +182,89 @@ module Columns
         columns = ((left - PAD - @origin).fdiv(PITCH).floor..(right + PAD - @origin).fdiv(PITCH).ceil)
         columns.each { |column| @blocked << [column, row] if x(column) - PAD < right && x(column) + PAD > left }
       end
+    end
+
+    # blocks
+
+    def rails(column, p_top)
+      vss(column)
+      vdd(column, p_top)
+    end
+
+    # a drain strip across the gap, offered on the tracks given
+    def crossing(net, column, rows, n_top, p_top)
+      cross(column, n_top)
+      strip(net, column, rows, Row::NMOS_BOTTOM, p_top)
+    end
+
+    # a source or drain column whose NMOS and PMOS parts are pins of their own
+    def split(lower, upper, column, n_top, p_top, low: [0, 1, 2], high: [3, 4, 5])
+      strip(lower, column, low, Row::NMOS_BOTTOM, n_top)
+      strip(upper, column, high, Row::PMOS_BOTTOM, p_top)
+    end
+
+    # gate_b from the input and gate_bb from gate_b: two inverters apart on their own rails,
+    # joined under one pair of supply straps, both inputs contacted above the PMOS
+    def gate_chain(column, input, gate_b, gate_bb, n_width, p_width)
+      n_top = Row::NMOS_BOTTOM + n_width
+      p_top = Row::PMOS_BOTTOM + p_width
+      transistors(column, [n_width], [p_width])
+      transistors(column + 4, [n_width], [p_width])
+      box(:metal1, x(column + 2) - STRIP, Row::NMOS_BOTTOM, x(column + 4) + STRIP, n_top)
+      box(:metal1, x(column + 2) - STRIP, Row::PMOS_BOTTOM, x(column + 4) + STRIP, p_top)
+      rails(column + 3, p_top)
+      crossing(gate_b, column, (0..5).to_a, n_top, p_top)
+      crossing(gate_bb, column + 6, (0..5).to_a, n_top, p_top)
+      gate_top(input, column + 1, p_top)
+      gate_top(gate_b, column + 5, p_top)
+    end
+
+    # a pin at the left end on a poly run in the gap to the gate of the block at column 2, whose
+    # router pin lies on another contact, so that no via lands on the pin's Metal1
+    def end_pin(name, gate_column)
+      shape = RBA::Box.new(110, 400, x(0) + 185, 3380)
+      contact_poly(0, GAP_CONTACT)
+      box(:gatpoly, x(0), GAP_CONTACT - POLY_HALF, x(gate_column) + POLY_HALF, GAP_CONTACT + POLY_HALF)
+      Row.pin(@layout, @top, name, shape)
+      keep_clear(shape.left, shape.bottom, shape.right, shape.top)
+    end
+
+    # an inverter whose gate turns back over its rail column (column) to a contact there
+    def turned_inverter(column, output, n_width, p_width)
+      n_top = Row::NMOS_BOTTOM + n_width
+      p_top = Row::PMOS_BOTTOM + p_width
+      chain(:nmos, column, [n_width])
+      chain(:pmos, column, [p_width])
+      around(:gatpoly, column + 1, POLY_HALF, n_top, Row::PMOS_BOTTOM)
+      rails(column, p_top)
+      around(:metal1, column + 2, STRIP, n_top, Row::PMOS_BOTTOM)
+      strip(output, column + 2, (0...TRACK_Y.size).to_a, Row::NMOS_BOTTOM, p_top)
+    end
+
+    # an inverting C-element as two stacks on each side of a widened output region, the
+    # inputs next to the output (inner) joined in poly under the output strip; the outer
+    # input reaches both stacks through the router, and the output's Metal1 is the pin
+    def output_celement(column, outer, inner, name, n_width, p_width)
+      n_top = Row::NMOS_BOTTOM + n_width
+      p_top = Row::PMOS_BOTTOM + p_width
+      transistors(column, [n_width, n_width], [p_width, p_width])
+      transistors(column + 6, [n_width, n_width], [p_width, p_width])
+      rails(column, p_top)
+      rails(column + 10, p_top)
+      [[Row::NMOS_BOTTOM, n_width], [Row::PMOS_BOTTOM, p_width]].each do |bottom, width|
+        box(:activ, x(column + 4), bottom, x(column + 6), bottom + width)
+        box(:metal1, x(column + 4) - STRIP, bottom, x(column + 6) + STRIP, bottom + width)
+      end
+      around(:metal1, column + 5, STRIP, n_top, Row::PMOS_BOTTOM)
+      # the bridge runs level with the bottom of the contact's poly pad, which leaves no notch
+      box(:gatpoly, x(column + 3), GAP_CONTACT - POLY_PAD, x(column + 7), GAP_CONTACT - POLY_PAD + 130)
+      gate_gap(inner, column + 3, n_top)
+      gate_gap(outer, column + 1, n_top)
+      gate_gap(outer, column + 9, n_top)
+      shape = RBA::Box.new(x(column + 4) - STRIP, Row::NMOS_BOTTOM, x(column + 6) + STRIP, n_top)
+      Row.pin(@layout, @top, name, shape)
+      keep_clear(shape.left, shape.bottom, shape.right, shape.top)
+      keep_clear(shape.left, Row::PMOS_BOTTOM, shape.right, p_top)
     end
 
     # routing

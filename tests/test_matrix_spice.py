@@ -17,7 +17,8 @@ def runs(tmp_path_factory):
 def test_transistor_count():
     # 4 GATE inverters, the D inverter, 8 transmission gates, 15 C-elements, the ISST and the Q C-element
     assert latchsim.transistors(latchsim.MATRIX) == 8 + 2 + 16 + 60 + 8 + 8
-    assert latchsim.transistors(latchsim.DICE) == 26
+    # four GATE chains, the D inverters, four transmission gates, the core and the Q C-element
+    assert latchsim.transistors(latchsim.DICE) == 16 + 4 + 8 + 8 + 8
 
 
 # sizing

@@ -135,19 +135,30 @@ def bench(tmp_path, description, netlist, name="ki_dicelat_1"):
 
 def test_nodes_found_from_the_structure(tmp_path, extracted):
     found = bench(tmp_path, ROOT / "cells/ki_dicelat_1/ki_dicelat_1.toml", extracted / "ki_dicelat_1.spice")
-    assert found.storage == ["x1", "x2", "x3", "x4"] and found.control == ["gate_b", "gate_bb"]
+    assert found.storage == ["x1", "x2", "x3", "x4"]
+    assert found.control == [f"gate_b{number}" for number in range(1, 5)] + [f"gate_bb{number}" for number in range(1, 5)]
     assert len(found.states()) == 2
 
 
 def test_fewer_nodes_than_the_description(tmp_path, extracted):
     description = tmp_path / "ki_dicelat_1.toml"
     text = (ROOT / "cells/ki_dicelat_1/ki_dicelat_1.toml").read_text()
-    description.write_text(text.replace('control = ["gate_b", "gate_bb"]', 'control = ["gate_b", "gate_bb", "d_b"]'))
+    description.write_text(text.replace('"gate_bb4"]', '"gate_bb4", "d_b"]'))
     with pytest.raises(StrikeError, match="fewer than"):
         bench(tmp_path, description, extracted / "ki_dicelat_1.spice")
     description.write_text(text + 'd_b = "!Q"\n')
     with pytest.raises(StrikeError, match="fewer than"):
         bench(tmp_path, description, extracted / "ki_dicelat_1.spice")
+
+
+def test_each_chain_of_the_dice_holds(tmp_path, extracted):
+    found = bench(tmp_path, ROOT / "cells/ki_dicelat_1/ki_dicelat_1.toml", extracted / "ki_dicelat_1.spice")
+    chosen = [item for item in found.cases() if item[0].node in ("gate_b1", "gate_bb1")]
+    assert len(chosen) == 4
+    for index, item in enumerate(chosen):
+        case = found.run(*item, index)
+        assert case.crossed_at_largest and 0 < case.qcrit < strike.LARGEST, case
+        assert case.upset is None and all(outcome.held for outcome in case.outcomes.values()), case
 
 
 def test_netlist_without_storage(tmp_path):

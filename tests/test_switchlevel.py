@@ -131,7 +131,7 @@ def test_nodes_found_without_names(matrix, dice):
     assert matrix.label(matrix.storage) == " ".join(f"{column}{row}" for column in "abcde" for row in range(1, 5))
     assert matrix.label(matrix.control) == "gate_b1 gate_b2 gate_bb1 gate_bb2"
     assert dice.label(dice.storage) == "x1 x2 x3 x4"
-    assert dice.label(dice.control) == "gate_b gate_bb"
+    assert dice.label(dice.control) == "gate_b1 gate_b2 gate_b3 gate_b4 gate_bb1 gate_bb2 gate_bb3 gate_bb4"
 
 
 def renumbered(path, cell, folder, seed):
@@ -179,10 +179,23 @@ def test_dice_pairs_that_fail(dice):
         assert pairs[(nets(dice, "x1", "x2"), stored)] == "undecided"
 
 
-def test_dice_single_gate_chain(dice):
-    found = printed(dice)
-    assert found["control_unrecovered"] > 0
+def test_dice_single_gate_chain():
+    # the first ki_dicelat_1, whose one GATE chain switched all four transmission gates
+    found = printed(analyse(CASES / "ki_dicelat_1_single_chain.spice", DICE_DESCRIPTION))
+    assert found["control_nodes"] == 2
+    assert found["control_unrecovered"] == 4
     assert found["unrecovered"] == found["snu_unrecovered"] + found["dnu_unrecovered"] + found["tnu_unrecovered"]
+
+
+@pytest.mark.xfail(
+    strict=True,
+    reason="listed miss: a strike on one chain writes D into one storage node only, but every single storage upset "
+    "of the DICE is a fight of equal strength that the switch level leaves undecided, so the 16 control upsets "
+    "print 12 undecided; the strike bench judges them in ngspice",
+)
+def test_dice_one_chain_for_each_gate(dice):
+    assert printed(dice)["control_nodes"] == 8
+    assert printed(dice)["control_unrecovered"] == 0
 
 
 def test_matrix_recovers(matrix):

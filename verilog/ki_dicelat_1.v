@@ -24,10 +24,10 @@ module ki_dicelat_1 (Q, D, GATE);
   ki_dicelat_1_state state (Q, D, GATE);
 
   specify
-    (D => Q) = (0.271, 0.430);  // cell_rise and cell_fall of D, slew 0.0966 ns, load 0.0234 pF
-    (posedge GATE => (Q +: D)) = (0.246, 0.274);  // cell_rise and cell_fall of GATE rising_edge, slew 0.0966 ns, load 0.0234 pF
-    $setuphold(negedge GATE, posedge D, 0.086, -0.076);  // rise_constraint of setup_falling and hold_falling on D, first entry, slews 0.0186 and 0.0186 ns
-    $setuphold(negedge GATE, negedge D, 0.248, -0.232);  // fall_constraint of setup_falling and hold_falling on D, first entry, slews 0.0186 and 0.0186 ns
-    $width(posedge GATE, 0.084);  // rise_constraint of min_pulse_width on GATE, first entry, slew 0.0186 ns
+    (D => Q) = (0.364, 0.556);  // cell_rise and cell_fall of D, slew 0.0966 ns, load 0.0234 pF
+    (posedge GATE => (Q +: D)) = (0.328, 0.353);  // cell_rise and cell_fall of GATE rising_edge, slew 0.0966 ns, load 0.0234 pF
+    $setuphold(negedge GATE, posedge D, 0.145, -0.133);  // rise_constraint of setup_falling and hold_falling on D, first entry, slews 0.0186 and 0.0186 ns
+    $setuphold(negedge GATE, negedge D, 0.332, -0.312);  // fall_constraint of setup_falling and hold_falling on D, first entry, slews 0.0186 and 0.0186 ns
+    $width(posedge GATE, 0.112);  // rise_constraint of min_pulse_width on GATE, first entry, slew 0.0186 ns
   endspecify
 endmodule

@@ -22,43 +22,14 @@ layout, top = Row.start(NAME, WIDTH)
 sheet = Columns::Sheet.new(layout, top, ORIGIN)
 n_top = Row::NMOS_BOTTOM + NARROW_N
 p_top = Row::PMOS_BOTTOM + NARROW_P
-every = (0...Columns::TRACK_Y.size).to_a
 low = [0, 1, 2]
 high = [3, 4, 5]
 below_top = (0..5).to_a
 
-# a drain strip across the gap, offered on the tracks given
-crossing = lambda do |net, column, rows|
-  sheet.cross(column, n_top)
-  sheet.strip(net, column, rows, Row::NMOS_BOTTOM, p_top)
-end
-
-# a region column whose NMOS and PMOS parts belong to different nets
-split = lambda do |lower, upper, column|
-  sheet.strip(lower, column, low, Row::NMOS_BOTTOM, n_top)
-  sheet.strip(upper, column, high, Row::PMOS_BOTTOM, p_top)
-end
-
-rails = lambda do |column, top_edge = p_top|
-  sheet.vss(column)
-  sheet.vdd(column, top_edge)
-end
-
-# GATE chain: gate_b from GATE, gate_bb from gate_b; the two inverters stand
-# apart on their own rails, joined under one pair of supply straps
-chain = lambda do |column, number|
-  gate_b = "gate_b#{number}"
-  gate_bb = "gate_bb#{number}"
-  sheet.transistors(column, [NARROW_N], [NARROW_P])
-  sheet.transistors(column + 4, [NARROW_N], [NARROW_P])
-  sheet.box(:metal1, sheet.x(column + 2) - Columns::STRIP, Row::NMOS_BOTTOM, sheet.x(column + 4) + Columns::STRIP, n_top)
-  sheet.box(:metal1, sheet.x(column + 2) - Columns::STRIP, Row::PMOS_BOTTOM, sheet.x(column + 4) + Columns::STRIP, p_top)
-  rails.call(column + 3)
-  crossing.call(gate_b, column, below_top)
-  crossing.call(gate_bb, column + 6, below_top)
-  sheet.gate_top("GATE", column + 1, p_top)
-  sheet.gate_top(gate_b, column + 5, p_top)
-end
+crossing = ->(net, column, rows) { sheet.crossing(net, column, rows, n_top, p_top) }
+split = ->(lower, upper, column) { sheet.split(lower, upper, column, n_top, p_top) }
+rails = ->(column) { sheet.rails(column, p_top) }
+chain = ->(column, number) { sheet.gate_chain(column, "GATE", "gate_b#{number}", "gate_bb#{number}", NARROW_N, NARROW_P) }
 
 # two transmission gates per chain: in each half the NMOS of the feedback
 # gate and the PMOS of the input gate share one poly column (gate_b), and
@@ -93,30 +64,19 @@ pair = lambda do |column, left, right|
   celement.call(column + 4, *right, false)
 end
 
-# GATE pin at the left end, on a poly run in the gap to the first chain's
-# input; the router takes GATE from that gate's contact above the PMOS
-gate_pin = RBA::Box.new(110, 400, sheet.x(0) + 185, 3380)
-sheet.contact_poly(0, Columns::GAP_CONTACT)
-sheet.box(:gatpoly, sheet.x(0), Columns::GAP_CONTACT - Columns::POLY_HALF, sheet.x(3) + Columns::POLY_HALF, Columns::GAP_CONTACT + Columns::POLY_HALF)
-Row.pin(layout, top, "GATE", gate_pin)
-sheet.keep_clear(gate_pin.left, gate_pin.bottom, gate_pin.right, gate_pin.top)
+# GATE pin at the left end; the router takes GATE from the first chain's
+# contact above the PMOS
+sheet.end_pin("GATE", 3)
 chain.call(2, 1)
 
 # D inverter: its gate turns back over the rail column to the D pin
 data = 10
-wide_n_top = Row::NMOS_BOTTOM + WIDE_N
-wide_p_top = Row::PMOS_BOTTOM + WIDE_P
-sheet.chain(:nmos, data, [WIDE_N])
-sheet.chain(:pmos, data, [WIDE_P])
-sheet.around(:gatpoly, data + 1, Columns::POLY_HALF, wide_n_top, Row::PMOS_BOTTOM)
-rails.call(data, wide_p_top)
+sheet.turned_inverter(data, "d_b", WIDE_N, WIDE_P)
 sheet.contact_poly(data, 1680)
 sheet.box(:gatpoly, sheet.x(data), 1680 - Columns::POLY_PAD, sheet.x(data + 1) + Columns::POLY_HALF, 1680 + Columns::POLY_PAD)
 d_pin = RBA::Box.new(sheet.x(data) - 185, 1300, sheet.x(data) + 185, 1880)
 Row.pin(layout, top, "D", d_pin)
 sheet.keep_clear(d_pin.left, d_pin.bottom, d_pin.right, d_pin.top)
-sheet.around(:metal1, data + 2, Columns::STRIP, wide_n_top, Row::PMOS_BOTTOM)
-sheet.strip("d_b", data + 2, every, Row::NMOS_BOTTOM, wide_p_top)
 
 at = data + 4
 gates.call(at, 1, [%w[a1 e1], %w[a2 e2]])
@@ -162,30 +122,9 @@ end
 celement.call(at, "d1", "c1", "c2", false)
 at += 6
 
-# Q C-element: two stacks on each side of a widened output region. The inner
-# inputs (e3) are joined by poly in the gap under the output strip; e1
-# reaches the outer gates on both sides.
+# Q C-element on e1 (outer inputs) and e3 (inner)
 out = at
-sheet.transistors(out, [WIDE_N, WIDE_N], [WIDE_P, WIDE_P])
-sheet.transistors(out + 6, [WIDE_N, WIDE_N], [WIDE_P, WIDE_P])
-rails.call(out, wide_p_top)
-rails.call(out + 10, wide_p_top)
-[:nmos, :pmos].each do |kind|
-  bottom = kind == :nmos ? Row::NMOS_BOTTOM : Row::PMOS_BOTTOM
-  width = kind == :nmos ? WIDE_N : WIDE_P
-  sheet.box(:activ, sheet.x(out + 4), bottom, sheet.x(out + 6), bottom + width)
-  sheet.box(:metal1, sheet.x(out + 4) - Columns::STRIP, bottom, sheet.x(out + 6) + Columns::STRIP, bottom + width)
-end
-sheet.around(:metal1, out + 5, Columns::STRIP, wide_n_top, Row::PMOS_BOTTOM)
-# the bridge runs level with the bottom of the contact's poly pad, which leaves no notch
-sheet.box(:gatpoly, sheet.x(out + 3), Columns::GAP_CONTACT - Columns::POLY_PAD, sheet.x(out + 7), Columns::GAP_CONTACT - Columns::POLY_PAD + 130)
-sheet.gate_gap("e3", out + 3, wide_n_top)
-sheet.gate_gap("e1", out + 1, wide_n_top)
-sheet.gate_gap("e1", out + 9, wide_n_top)
-q_pin = RBA::Box.new(sheet.x(out + 4) - Columns::STRIP, Row::NMOS_BOTTOM, sheet.x(out + 6) + Columns::STRIP, wide_n_top)
-Row.pin(layout, top, "Q", q_pin)
-sheet.keep_clear(q_pin.left, q_pin.bottom, q_pin.right, q_pin.top)
-sheet.keep_clear(q_pin.left, Row::PMOS_BOTTOM, q_pin.right, wide_p_top)
+sheet.output_celement(out, "e1", "e3", "Q", WIDE_N, WIDE_P)
 
 right_edge = sheet.x(out + 10) + Columns::REGION_EDGE + 110
 raise "#{NAME} needs #{right_edge} nm, more than its #{WIDTH} um" if right_edge > (WIDTH * 1000).round

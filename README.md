@@ -8,7 +8,7 @@ KILT (Keeper-Interlocked Latch Trials) is a library of upset-hardened storage ce
 |---|---|---|---|---|---|
 | ki_cel2_1 | Two-input C-element, Y takes the common value when A and B agree and holds otherwise | A B Y | 8 | 3.36 um (7 sites) | drawn, LVS and DRC clean, LEF, Liberty at typ, slow and hot, Verilog with specify, in the block |
 | ki_isst_1 | Input-split Schmitt trigger with the function of ki_cel2_1 and hysteresis, used as C-element, SET filter and delay element | A B Y | 12 | 5.28 um (11 sites) | as ki_cel2_1 |
-| ki_dicelat_1 | DICE latch, transparent while GATE is high, Q not inverted, a drop-in for sg13g2_dlhq_1 | D GATE Q | 26 | 12.48 um (26 sites) | as ki_cel2_1, with latch arcs, setup, hold and pulse width |
+| ki_dicelat_1 | DICE latch with one GATE chain for each transmission gate, transparent while GATE is high, Q not inverted, a drop-in for sg13g2_dlhq_1 | D GATE Q | 44 | 21.12 um (44 sites) | as ki_cel2_1, with latch arcs, setup, hold and pulse width |
 | ki_mtxlat_1 | 4x4 matrix latch of fifteen interlocked C-elements and one ISST, transparent while GATE is high, Q not inverted | D GATE Q | 102 | 40.80 um (85 sites) | as ki_dicelat_1, with Metal3 inside the cell |
 
 The rest of the set (ki_dicelat_2, ki_dnulat_1, ki_dicedff_1 and ki_cel2_2) is not built yet and stands in signoff/pending.
@@ -25,7 +25,23 @@ The bench isst_hysteresis sweeps A and B together up and then down at the DC ope
 | slow | 0.633 | 0.339 | 293.8 |
 | hot | 0.670 | 0.456 | 214.8 |
 
-ki_dicelat_1 stores D on four nodes. x1 and x3 hold D and x2 and x4 its complement, and each node is driven by a PMOS gated from the node before it and an NMOS gated from the node after it, so a single upset node is restored by the two nodes it does not drive. While GATE is high, four transmission gates write the buffered D (d_bb) into x1 and x3 and its complement (d_b) into x2 and x4. GATE is buffered inside the cell (gate_b and gate_bb), so these two nets are the control nodes whose strikes the study reports apart. Q is an inverter on x2. The core devices are 0.30 um wide and the transmission gates and D buffers 0.64 um (NMOS) and 1.12 um (PMOS), because with weaker writers the operating point in transparent mode can keep the old value against the transmission gates. The setup, hold and pulse-width searches judge Q and all four storage nodes at the end of each run. The layout routes x3 and x4 on GatPoly along the top of the cell, and its wire resistance is not extracted (`signoff` extracts capacitance only for these cells).
+ki_dicelat_1 stores D on four nodes. x1 and x3 hold D and x2 and x4 its complement, and each node is driven by a PMOS gated from the node before it and an NMOS gated from the node after it, so a single upset node is restored by the two nodes it does not drive. While GATE is high, four transmission gates write the buffered D (d_bb) into x1 and x3 and its complement (d_b) into x2 and x4. Each transmission gate has a GATE chain of its own (gate_bK from GATE and gate_bbK from gate_bK for the gate of xK), so a strike on one chain opens one gate and writes D into one storage node at most, which the other three restore. Q is an inverting C-element on x2 and x4, without a keeper, because its inputs agree in every settled state and no single strike moves both. Its two stacks of 0.64 um and 1.12 um devices keep the drive of the inverter on x2 that it replaced. The core devices are 0.30 um wide, the D buffers 0.64 um (NMOS) and 1.12 um (PMOS), the transmission gates 0.64 um and the chain inverters 0.42 um and 0.64 um. The writers are that much wider than the core because with weaker ones the operating point in transparent mode can keep the old value against the transmission gates. The setup, hold and pulse-width searches judge Q and all four storage nodes at the end of each run.
+
+The layout is one row of 21.12 um (44 sites) on the column grid of doc/row.rst, drawn by cells/ki_dicelat_1/ki_dicelat_1.rb, with its nets on Metal2 and Metal3 routed by layout/tracks.rb:
+
+| Columns | Block |
+|---|---|
+| 0 to 8 | GATE pin and the chain of x1 (gate_b1, gate_bb1) |
+| 10 to 16 | D pin, D inverter (d_b) and second inverter (d_bb) |
+| 18 to 22 | transmission gates of x1 and x3 on d_bb |
+| 24 to 30 | chain of x3 |
+| 32 to 42 | DICE core, two pairs of gate columns on shared rails |
+| 44 to 50 | chain of x2 |
+| 54 to 58 | transmission gates of x2 and x4 on d_b |
+| 62 to 68 | chain of x4 |
+| 70 to 80 | Q C-element |
+
+A transmission gate has different nets on its NMOS and PMOS gates, so each of its gate columns is split: the NMOS gate is contacted in the gap and the PMOS gate above the diffusion. In the core each gate column drives the NMOS of one node and the PMOS of the node two along, so the drain column beside it carries one net on the NMOS and another on the PMOS. The drains of two chains lie at least 2.76 um apart edge to edge (from the macro's columns: the chains of x2 and x4 at columns 50 and 62), beyond the 1.5 um adjacency radius for every pair of chains, because the switch-level analysis leaves every pair of control upsets unrecovered or undecided.
 
 The fault dice_d_gate_swap of signoff/kilt.toml exchanges D and GATE in the schematic and the layout of a copy, so LVS still matches, and the logic check must then fail. Its build is `make layout` alone, because a characterisation of the swapped latch would fail and count as no catch.
 
