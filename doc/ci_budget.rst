@@ -197,7 +197,7 @@ The arcs check of ``signoff run`` passes on every drawn cell at typ, slow and ho
 Projection for eight cells
 --------------------------
 
-The projection scales the measured job time of the three corners by the transistor count of the architecture's cell table, from ki_cel2_1 for the C-elements and from ki_dicelat_1 for the other latches and the flip-flop. The four drawn cells are measured. The run was ``make signoff`` at commit 9b152b5, whose characterisation (``python -m kilt.characterise ki_cel2_1 ki_dicelat_1 ki_isst_1 ki_mtxlat_1`` at typ, slow and hot, on the netlists that ``signoff extract`` wrote) took 171.3 s of wall time on 8 workers with nothing else running. ki_mtxlat_1 took 273.5 s at typ, 376.8 s at slow and 248.6 s at hot, 325 to 340 runs at each corner. Of the 273.5 s at typ, the two arcs took 146.0 s, the two constraint searches 105.2 s, the width search 16.4 s and leakage 6.0 s. Its schematic, with an inverter on e1 for Q, took 327.9 s, 420.6 s and 358.8 s at commit 4dfb3dc, when the arc runs allowed 0.6 ns for Q to settle. The extracted cell's arc runs allow 1.2 ns (settle_ns in its description), because an edge at D crosses four C-element columns before Q moves.
+The projection scales the measured job time of the three corners by the transistor count of the architecture's cell table, from ki_cel2_1 for the C-elements and from ki_dicelat_1 for the other latches and the flip-flop. The four drawn cells are measured. ki_dicelat_1 was measured in the ``make signoff`` run of commit 7b5f830, after its GATE chains and output were hardened: 100.9 s at typ, 112.8 s at slow and 96.5 s at hot, 328 to 335 runs at each corner, against 180.9 s for the three corners of its single-chain form in the run below. The run was ``make signoff`` at commit 9b152b5, whose characterisation (``python -m kilt.characterise ki_cel2_1 ki_dicelat_1 ki_isst_1 ki_mtxlat_1`` at typ, slow and hot, on the netlists that ``signoff extract`` wrote) took 171.3 s of wall time on 8 workers with nothing else running. ki_mtxlat_1 took 273.5 s at typ, 376.8 s at slow and 248.6 s at hot, 325 to 340 runs at each corner. Of the 273.5 s at typ, the two arcs took 146.0 s, the two constraint searches 105.2 s, the width search 16.4 s and leakage 6.0 s. Its schematic, with an inverter on e1 for Q, took 327.9 s, 420.6 s and 358.8 s at commit 4dfb3dc, when the arc runs allowed 0.6 ns for Q to settle. The extracted cell's arc runs allow 1.2 ns (settle_ns in its description), because an edge at D crosses four C-element columns before Q moves.
 
 .. list-table::
    :header-rows: 1
@@ -219,17 +219,17 @@ The projection scales the measured job time of the three corners by the transist
      - ki_cel2_1
      - 1.2
    * - ki_dicelat_1
-     - 26
+     - 44
      - measured
-     - 3.0
+     - 5.2
    * - ki_dicelat_2
      - 28
      - ki_dicelat_1
-     - 3.2
+     - 3.3
    * - ki_dnulat_1
      - 50
      - ki_dicelat_1
-     - 5.8
+     - 5.9
    * - ki_dicedff_1
      - 48
      - ki_dicelat_1
@@ -241,9 +241,9 @@ The projection scales the measured job time of the three corners by the transist
    * - Total
      -
      -
-     - 35.4
+     - 37.8
 
-35 CPU-minutes is below the 40 that the architecture allows for characterisation. The scaling leaves out the reset arcs and the recovery and removal searches of ki_dicelat_2 and the clock arcs of ki_dicedff_1, so plan:budget:latch_searches stays in signoff/pending until those cells are characterised. On a 2-core machine the 19.6 CPU-minutes of the four drawn cells would take about 10 minutes of wall time.
+38 CPU-minutes is below the 40 that the architecture allows for characterisation. The scaling leaves out the reset arcs and the recovery and removal searches of ki_dicelat_2 and the clock arcs of ki_dicedff_1, so plan:budget:latch_searches stays in signoff/pending until those cells are characterised. On a 2-core machine the 21.8 CPU-minutes of the four drawn cells would take about 11 minutes of wall time. The transistor counts of ki_dicelat_2, ki_dnulat_1 and ki_dicedff_1 are the architecture's, which count one GATE chain.
 
 Strike benches
 --------------
@@ -264,11 +264,14 @@ The runs below were ``python -m kilt.seu.strike CELL --netlist build/extracted/C
    * - ki_isst_1
      - 176, 168, 160
      - 8.9, 9.6, 8.0
-   * - ki_dicelat_1
+   * - ki_dicelat_1, single chain
      - 200, 200, 200
      - 16.4, 19.7, 16.4
+   * - ki_dicelat_1
+     - 336, 336, 336
+     - 43.4, 46.8, 46.0
    * - ki_mtxlat_1
      - 672, 672, 672
      - 206.6, 220.4, 187.2
 
-The four cells took 715.5 s of ngspice job time, 11.9 CPU-minutes, against the 15 that the architecture allows for single strikes, and ki_mtxlat_1 took 86% of it. In a one-off comparison, the same code with largest steps of 20 ps (judged runs) and 5 ps (Qcrit runs) took 961.5 s, 16.0 CPU-minutes, and the two settings differed by at most 0.53% in any node's Qcrit and 1.07% in any upset charge, at every cell and corner. In a single process, one judged run of the matrix latch took 0.75 s at 20 ps and 0.28 s at 50 ps, because the 5 ns after a strike are mostly quiet. ``signoff run`` runs the strike benches of the four cells at three corners once, and the fault strike_polarity runs the bench of ki_dicelat_1 again at three corners, where each case costs one run.
+The four cells took 715.5 s of ngspice job time, 11.9 CPU-minutes, against the 15 that the architecture allows for single strikes, and ki_mtxlat_1 took 86% of it. ki_dicelat_1 with four GATE chains has twelve nodes to strike instead of six, and ``python -m kilt.seu.strike ki_dicelat_1`` took 136.2 s for its three corners at commit 7b5f830 in the same way, which brings the four cells to 799.2 s, 13.3 CPU-minutes. In a one-off comparison, the same code with largest steps of 20 ps (judged runs) and 5 ps (Qcrit runs) took 961.5 s, 16.0 CPU-minutes, and the two settings differed by at most 0.53% in any node's Qcrit and 1.07% in any upset charge, at every cell and corner. In a single process, one judged run of the matrix latch took 0.75 s at 20 ps and 0.28 s at 50 ps, because the 5 ns after a strike are mostly quiet. ``signoff run`` runs the strike benches of the four cells at three corners once, and the fault strike_polarity runs the bench of ki_dicelat_1 again at three corners, where each case costs one run.

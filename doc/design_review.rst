@@ -31,7 +31,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - In hold, about 10 fC on the NMOS drain of gate_b pulls it below VDD/2 and 20 to 30 fC keeps it there for about 100 ps. Every input gate then conducts, D overwrites the storage nodes and Q flips in both hardened latches.
      - high
      - Control nodes (outputs of internal GATE, CLK and RESET_B buffers) are struck in hold with D opposite the stored value. They are reported in a column of their own.
-     - Partly. The switch-level benches upset every control node in hold with D opposite the stored value and print control_unrecovered, which ki_mtxlat_1 keeps at 0 with two GATE chains (row matrix_control_recovery) and ki_dicelat_1 does not. The strike and critical-charge issue strikes the control nodes in ngspice, and the comparison tables issue adds the column.
+     - The switch-level benches upset every control node in hold with D opposite the stored value and print control_unrecovered, which ki_mtxlat_1 keeps at 0 with two GATE chains (row matrix_control_recovery). ki_dicelat_1 has one GATE chain for each transmission gate, and its control upsets, each of which writes D into one storage node, stay undecided at switch level like its single storage upsets. The strike benches strike every control node in ngspice, and single_strike_upsets_ki_dicelat_1 and single_strike_upsets_ki_mtxlat_1 pass at three corners. The README's comparison gives the control nodes' least upset charge beside sg13g2_dlhq_1.
    * - R5 Late data edge in the matrix latch
      - GATE falls after the last-column output that feeds a1 has switched but before the other three have. These float and share charge with a2 to a4, Q reads correctly, and the stale nodes leak away in about 2 us at hot, after which Q can flip in standby.
      - medium
@@ -131,7 +131,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - Two chain inverters drawn side by side put the NMOS drains of gate_b1 and gate_b2 about 0.8 um apart, and a pair strike on them writes D into a1 to a4.
      - high
      - Control nodes go into the adjacency deck, the pair strikes and the switch-level pair upsets, and the two chains are drawn more than the adjacency radius apart.
-     - Partly. The switch-level bench upsets every pair of control nodes and every control node with a storage node. tests/test_switchlevel.py (test_matrix_both_chains_struck_together) finds each chain recovered alone and gate_b1 with gate_b2 unrecovered. In the layout of ki_mtxlat_1 the first chain stands at columns 2 to 8 and the second at columns 26 to 32 of the macro's grid (0.255 um a column), with both transmission-gate pairs and the D inverter between them. The nearest drains of the two chains, gate_bb1 at column 8 and gate_b2 at column 26, are 4.29 um apart edge to edge (from 2.59 um to 6.88 um), so every pair of their sensitive drains lies beyond the 1.5 um radius. The adjacency deck that measures it on the built GDS is not written yet.
+     - Partly. The switch-level bench upsets every pair of control nodes and every control node with a storage node. tests/test_switchlevel.py (test_matrix_both_chains_struck_together) finds each chain recovered alone and gate_b1 with gate_b2 unrecovered. In the layout of ki_mtxlat_1 the first chain stands at columns 2 to 8 and the second at columns 26 to 32 of the macro's grid (0.255 um a column), with both transmission-gate pairs and the D inverter between them. The nearest drains of the two chains, gate_bb1 at column 8 and gate_b2 at column 26, are 4.29 um apart edge to edge (from 2.59 um to 6.88 um), so every pair of their sensitive drains lies beyond the 1.5 um radius. The adjacency deck that measures it on the built GDS is not written yet. ki_dicelat_1 has four chains, and the drains of any two of them lie at least 2.76 um apart in its macro (the chains of x2 and x4, at columns 50 and 62).
    * - R23 Static current of the six-transistor ISST in reachable hold states
      - A late GATE edge leaves hold states in which the ISST inputs disagree, and the textbook core then draws 49 to 85 uA until floating nodes leak away.
      - low
@@ -156,7 +156,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
      - A 100 fC strike on a1 or e1 of the matrix latch, or on x2 of the DICE latch, moves Q past VDD/2 for a few hundred picoseconds while the cell keeps its data, and a rule that judges Q only 5 ns later counts the case as held.
      - high
      - A case holds only if Q never crosses VDD/2. Each hardened latch drives Q from an inverting C-element on two like-valued storage nodes that no single strike moves together (e1 and e3, x2 and x4).
-     - Partly. ki_mtxlat_1 drives Q from a C-element on e1 and e3. ``python -m kilt.latchsim`` strikes a1 and e1 alone with 100 fC on the schematic at typ, and tests/test_matrix_spice.py (test_matrix_single_strike_keeps_q) requires Q never to cross VDD/2 there. The strike benches judge every single strike by the rule (kilt/seu/strike.py, judge), tests/test_strike.py (test_q_that_crosses_and_returns_is_not_held) has a Q that crosses and returns beside one that stays, and single_strike_upsets_ki_mtxlat_1 passes at three corners on the extracted netlist. ki_dicelat_1 still drives Q from an inverter on x2, and its row stands pending.
+     - ki_mtxlat_1 drives Q from a C-element on e1 and e3. ``python -m kilt.latchsim`` strikes a1 and e1 alone with 100 fC on the schematic at typ, and tests/test_matrix_spice.py (test_matrix_single_strike_keeps_q) requires Q never to cross VDD/2 there. The strike benches judge every single strike by the rule (kilt/seu/strike.py, judge), tests/test_strike.py (test_q_that_crosses_and_returns_is_not_held) has a Q that crosses and returns beside one that stays, and single_strike_upsets_ki_mtxlat_1 passes at three corners on the extracted netlist. ki_dicelat_1 drives Q from a C-element on x2 and x4, and single_strike_upsets_ki_dicelat_1 passes at three corners.
    * - R28 A strike bench that finds no node passes its rows
      - A node finder that returns a short or empty list makes the strike bench print zero misses.
      - medium

@@ -97,29 +97,32 @@ The nearest drains of the two GATE chains, gate_bb1 at column 8 and gate_b2 at c
 
 Delays are at 0.0966 ns input slew and 0.0234 pF, and setup and hold at 0.0186 ns on D and GATE. Leakage is the power from every source at the DC operating point, as a mean over the stored states and as the worst state. The columns come from these runs:
 
-- ki_mtxlat_1 and ki_dicelat_1, from lib/ at commit 9b152b5, characterised on the netlists that `signoff extract` wrote for their layouts. The schematic row of ki_mtxlat_1 gives D to Q on its schematic without parasitics, from the run of `python -m kilt.latchsim` at commit 50b9c18 (typ), so the two rows show what the layout's wiring added.
+- ki_mtxlat_1, from lib/ at commit 9b152b5, and ki_dicelat_1, from lib/ at commit 7b5f830, characterised on the netlists that `signoff extract` wrote for their layouts. The schematic row of ki_mtxlat_1 gives D to Q on its schematic without parasitics, from the run of `python -m kilt.latchsim` at commit 50b9c18 (typ), so the two rows show what the layout's wiring added.
+- ki_dicelat_1 as first drawn, with one GATE chain for its four transmission gates and an inverter on x2 for Q, from lib/ at commit 2796778 and the strike benches at commit b192b5b. Its schematic is kept as tests/cases/ki_dicelat_1_single_chain.spice.
 - sg13g2_dlhq_1 at typ, from the kit's own typ Liberty (sg13g2_stdcell_typ_1p20V_25C). The kit has no Liberty at 1.20 V and 125 C, so the hot leakage of sg13g2_dlhq_1 comes from `python -m kilt.characterise sg13g2_dlhq_1 --corner hot --corner typ --descriptions tests/cases --no-area`, run once on its extracted netlist. That run gave 334.2 pW mean and 383.0 pW worst at typ, against the kit's 368.5 pW and 417.2 pW.
 - The triplicated bit is three sg13g2_dlhq_1 on one D and GATE with the voter that the flow's synthesis made for block/kilt_block.v: two sg13g2_nor2_1 and one sg13g2_a21oi_1. Its figures come from `python -m kilt.triplicated` on the kit's typ Liberty at commit 4dfb3dc. That command interpolates each arc's table at the slew and pin load it sees, without wire, and takes the latest arc into each voter cell. Setup and hold are those of each sg13g2_dlhq_1. Its hot leakage is left open, because the kit has no hot Liberty for the voter cells; three sg13g2_dlhq_1 alone give 39,492 pW and 48,189 pW there.
 - The switch-level and strike rows come from the tables of their sections. Those benches analyse one cell, so they were not run on the triplicated bit, whose voter would mask the upset of one copy.
 
-| Figure | ki_mtxlat_1 | ki_dicelat_1 | sg13g2_dlhq_1 | Triplicated bit |
-|---|---|---|---|---|
-| Area (um2) | 154.22 | 47.17 | 30.84 | 116.12 |
-| D to Q, rise and fall (ns) | 1.098, 1.135 | 0.271, 0.430 | 0.277, 0.246 | 0.462, 0.366 |
-| D to Q on the schematic, rise and fall (ns) | 0.694, 0.701 | | | |
-| GATE to Q, rise and fall (ns) | 1.154, 1.166 | 0.246, 0.274 | 0.251, 0.252 | 0.436, 0.371 |
-| Setup, D rising and falling (ns) | 0.381, 0.453 | 0.086, 0.248 | 0.103, 0.046 | 0.103, 0.046 |
-| Hold, D rising and falling (ns) | -0.363, -0.432 | -0.076, -0.232 | -0.095, -0.037 | -0.095, -0.037 |
-| Leakage at typ, mean and worst state (pW) | 818.3, 961.7 | 423.3, 557.9 | 368.5, 417.2 | 1,353.9, 1,497.0 |
-| Leakage at hot, mean and worst state (pW) | 22,059, 30,694 | 18,820, 28,172 | 13,164, 16,063 | not measured |
-| Strikes at typ: least Qcrit and least upset charge (fC) | 8.42, none up to 100 | 7.79, 28.92 | 7.32, 9.13 | not run |
-| Strikes at typ: single strikes not held | 0 | 15 | 14 | not run |
-| Switch level: unrecovered storage upsets (single, double, triple) | 0 (0, 0, 0) | 28 (8, 12, 8) | 6 (4, 2, 0) | not run |
-| Switch level: control upsets and control pairs unrecovered | 0 and 5 | 4 and 18 | 3 and 10 | not run |
+| Figure | ki_mtxlat_1 | ki_dicelat_1 | ki_dicelat_1, single chain | sg13g2_dlhq_1 | Triplicated bit |
+|---|---|---|---|---|---|
+| Transistors | 102 | 44 | 26 | 18 | 54 and the voter |
+| Area (um2) | 154.22 | 79.83 | 47.17 | 30.84 | 116.12 |
+| D to Q, rise and fall (ns) | 1.098, 1.135 | 0.364, 0.556 | 0.271, 0.430 | 0.277, 0.246 | 0.462, 0.366 |
+| D to Q on the schematic, rise and fall (ns) | 0.694, 0.701 | | | | |
+| GATE to Q, rise and fall (ns) | 1.154, 1.166 | 0.328, 0.353 | 0.246, 0.274 | 0.251, 0.252 | 0.436, 0.371 |
+| Setup, D rising and falling (ns) | 0.381, 0.453 | 0.145, 0.332 | 0.086, 0.248 | 0.103, 0.046 | 0.103, 0.046 |
+| Hold, D rising and falling (ns) | -0.363, -0.432 | -0.133, -0.312 | -0.076, -0.232 | -0.095, -0.037 | -0.095, -0.037 |
+| Leakage at typ, mean and worst state (pW) | 818.3, 961.7 | 612.9, 740.9 | 423.3, 557.9 | 368.5, 417.2 | 1,353.9, 1,497.0 |
+| Leakage at hot, mean and worst state (pW) | 22,059, 30,694 | 24,482, 33,574 | 18,820, 28,172 | 13,164, 16,063 | not measured |
+| Strikes at typ: least Qcrit and least upset charge (fC) | 8.42, none up to 100 | 9.03, none up to 100 | 7.79, 28.92 | 7.32, 9.13 | not run |
+| Strikes at typ: least upset charge of a control node (fC) | none up to 100 | none up to 100 | 28.92 (gate_b) | 24.0 (gate_b) | not run |
+| Strikes at typ: single strikes not held, longest time of Q past VDD/2 (ps) | 0, 0 | 0, 0 | 15, 4,933 | 14, 4,984 | not run |
+| Switch level: unrecovered storage upsets (single, double, triple) | 0 (0, 0, 0) | 28 (8, 12, 8) | 28 (8, 12, 8) | 6 (4, 2, 0) | not run |
+| Switch level: control upsets and control pairs unrecovered | 0 and 5 | 12 and 118, all undecided or unrecovered | 4 and 18 | 3 and 10 | not run |
 
 tests/test_triplicated.py checks `python -m kilt.triplicated` against a hand calculation on a small Liberty file with linear tables, with the slower arc on either voter input. It also finds the kit's cell_leakage_power of sg13g2_dlhq_1 to be the mean of its states.
 
-The matrix latch is 3.3 times the area of the DICE latch and 1.3 times that of the triplicated bit. It leaks about twice as much as the DICE latch at typ and a sixth more at hot, and it is 0.7 to 0.9 ns slower from D and GATE. The layout's wiring made D to Q 0.40 ns (58%) slower than on the schematic. A one-off transient of the extracted netlist at typ, with D rising, saw each column take 0.15 to 0.2 ns, so the time is spread over every stage of the path. Each plain C-element (0.42 um and 0.64 um devices in series) drives two gates and 1.9 to 17.7 fF of extracted wiring, the most on e1 and e3, which run back to their feedback gates at the left end and on to the Q C-element at the right. Its setup and hold meet at one boundary, 0.38 ns (D rising) and 0.45 ns (D falling) before GATE falls. The triplicated bit leaks more than either at typ, mostly in its three latches (the voter adds 248 pW on average). It masks the upset of one copy but does not restore it.
+Hardening the DICE latch's GATE buffering and output took it from 26 to 44 transistors and from 47.17 to 79.83 um2. D to Q grew by 0.09 ns (rise) and 0.13 ns (fall), setup by 0.06 and 0.08 ns, the mean leakage by 45% at typ and 30% at hot, and every single strike now holds: the least upset charge of a control node went from 28.9 fC to none up to 100 fC, and Q no longer crosses VDD/2 after a strike on x1, x2 or x3 (up to 0.30 ns before). The matrix latch is 1.9 times the area of the hardened DICE latch and 1.3 times that of the triplicated bit. It leaks a third more than the DICE latch at typ and a tenth less at hot, and it is 0.6 to 0.8 ns slower from D and GATE. The layout's wiring made D to Q 0.40 ns (58%) slower than on the schematic. A one-off transient of the extracted netlist at typ, with D rising, saw each column take 0.15 to 0.2 ns, so the time is spread over every stage of the path. Each plain C-element (0.42 um and 0.64 um devices in series) drives two gates and 1.9 to 17.7 fF of extracted wiring, the most on e1 and e3, which run back to their feedback gates at the left end and on to the Q C-element at the right. Its setup and hold meet at one boundary, 0.38 ns (D rising) and 0.45 ns (D falling) before GATE falls. The triplicated bit leaks more than either at typ, mostly in its three latches (the voter adds 248 pW on average). It masks the upset of one copy but does not restore it.
 
 ## Characterisation
 
@@ -160,23 +163,23 @@ The settled states are written from the logic levels: every input combination of
 
 An upset holds its nodes at the wrong level while the errors spread as far as they can (only changes away from the settled level are taken), then releases them and lets every net settle. This is the worst order, and the upset recovers when every judged node ends at its settled level. The bench switch_CELL of signoff/kilt.toml (`python -m kilt.switchlevel CELL`) prints these figures for each cell, once, because no corner bears on it. The rows static_paths_CELL, matrix_tnu_recovery and matrix_control_recovery hold on the extracted netlists.
 
-The figures below were printed by `python -m kilt.switchlevel CELL` on the extracted netlists, at commit 1e1023b for ki_cel2_1, ki_isst_1 and ki_dicelat_1 and at commit 9b152b5 for ki_mtxlat_1, whose figures are those of its schematic. The sg13g2_dlhq_1 column comes from `python -m kilt.switchlevel sg13g2_dlhq_1 --netlist build/extracted/sg13g2_dlhq_1.spice --descriptions tests/cases`, run once.
+The figures below were printed by `python -m kilt.switchlevel CELL` on the extracted netlists, at commit 1e1023b for ki_cel2_1 and ki_isst_1, at commit 9b152b5 for ki_mtxlat_1, whose figures are those of its schematic, and at commit 7b5f830 for ki_dicelat_1. The sg13g2_dlhq_1 column comes from `python -m kilt.switchlevel sg13g2_dlhq_1 --netlist build/extracted/sg13g2_dlhq_1.spice --descriptions tests/cases`, run once.
 
 | Figure | ki_cel2_1 | ki_isst_1 | ki_dicelat_1 | ki_mtxlat_1 | sg13g2_dlhq_1 |
 |---|---|---|---|---|---|
 | static_paths | 0 | 0 | 0 | 0 | 0 |
 | storage_nodes | 2 | 2 | 4 | 20 | 2 |
-| control_nodes | | | 2 | 4 | 2 |
+| control_nodes | | | 8 | 4 | 2 |
 | floating_nodes | | | 0 | 0 | 0 |
 | unrecovered | | | 28 | 0 | 6 |
 | undecided | | | 16 | 0 | 0 |
 | snu_unrecovered | | | 8 | 0 | 4 |
 | dnu_unrecovered | | | 12 | 0 | 2 |
 | tnu_unrecovered | | | 8 | 0 | 0 |
-| control_unrecovered | | | 4 | 0 | 3 |
-| control_pairs_unrecovered | | | 18 | 5 | 10 |
+| control_unrecovered | | | 12 | 0 | 3 |
+| control_pairs_unrecovered | | | 118 | 5 | 10 |
 
-Every single upset of ki_dicelat_1 is undecided, because each of its nodes is restored through a fight between a full-strength NMOS and a full-strength PMOS, which a switch-level model cannot judge, and ngspice is the judge of those cases. The pairs x1 with x3 and x2 with x4 flip the latch in both stored values. Its single GATE chain leaves 4 control upsets. The 5 control pairs of ki_mtxlat_1 that do not recover are the pairs with one node on each GATE chain, which write D into all four first-column nodes, so the chains must be drawn apart.
+Every single upset of ki_dicelat_1 is undecided, because each of its nodes is restored through a fight between a full-strength NMOS and a full-strength PMOS, which a switch-level model cannot judge, and ngspice is the judge of those cases. The pairs x1 with x3 and x2 with x4 flip the latch in both stored values. A strike on one of its four GATE chains writes D into one storage node, so the 12 control upsets that do not print as recovered are that same undecided fight. With one chain for all four gates (tests/cases/ki_dicelat_1_single_chain.spice) the figure was 4, from upsets that write D into every storage node at once. The strike benches judge both in ngspice: every single strike on the hardened latch holds. The 5 control pairs of ki_mtxlat_1 that do not recover are the pairs with one node on each GATE chain, which write D into all four first-column nodes, so the chains must be drawn apart.
 
 Each of the 32 ways to drop one interlock (one C-element input moved onto the node of its other input) breaks some of the 1,140 triples of the twenty storage nodes, so no interlock of the wiring is redundant. The counts were printed by `python -m kilt.matrix --drops cells/ki_mtxlat_1/ki_mtxlat_1.spice` at commit 1e1023b, and tests/test_matrix.py finds the same triples in the C-element model.
 
@@ -225,7 +228,7 @@ A judged strike holds when Q never crosses VDD/2 and every storage node ends wit
 
 The rows critical_charge_found_CELL bound no_crossing at 0 for the four cells, and single_strike_upsets_CELL bound single_upsets at 0 for ki_dicelat_1 and ki_mtxlat_1. The fault strike_polarity reverses the strike current in a copy, and critical_charge_found_ki_dicelat_1 must then fail.
 
-The figures below were printed by `signoff run signoff/kilt.toml --only spec` at commit b192b5b, on the extracted netlists. The sg13g2_dlhq_1 rows come from `python -m kilt.seu.strike sg13g2_dlhq_1 --descriptions tests/cases --netlist build/extracted/sg13g2_dlhq_1.spice --corner CORNER` at the same commit, run once for each corner.
+The figures below were printed by `signoff run signoff/kilt.toml --only spec` at commit b192b5b, on the extracted netlists, but for ki_dicelat_1, whose rows come from the `make signoff` run of commit 7b5f830 after its GATE chains and output were hardened. The sg13g2_dlhq_1 rows come from `python -m kilt.seu.strike sg13g2_dlhq_1 --descriptions tests/cases --netlist build/extracted/sg13g2_dlhq_1.spice --corner CORNER` at the same commit, run once for each corner.
 
 | Cell | Corner | Least Qcrit (fC) | Least upset charge (fC) | Single strikes not held | Of them, data upsets | Longest time of Q past VDD/2 (ps) |
 |---|---|---|---|---|---|---|
@@ -235,9 +238,9 @@ The figures below were printed by `signoff run signoff/kilt.toml --only spec` at
 | ki_isst_1 | typ | 5.20 | 5.94 | 16 | 14 | 4,995 |
 | ki_isst_1 | slow | 4.05 | 4.80 | 16 | 13 | 4,995 |
 | ki_isst_1 | hot | 5.22 | 5.59 | 16 | 12 | 4,995 |
-| ki_dicelat_1 | typ | 7.79 | 28.92 | 15 | 8 | 4,933 |
-| ki_dicelat_1 | slow | 5.59 | 21.32 | 14 | 8 | 4,894 |
-| ki_dicelat_1 | hot | 7.57 | 28.17 | 14 | 8 | 4,920 |
+| ki_dicelat_1 | typ | 9.03 | none up to 100 | 0 | 0 | 0 |
+| ki_dicelat_1 | slow | 6.64 | none up to 100 | 0 | 0 | 0 |
+| ki_dicelat_1 | hot | 8.81 | none up to 100 | 0 | 0 | 0 |
 | ki_mtxlat_1 | typ | 8.42 | none up to 100 | 0 | 0 | 0 |
 | ki_mtxlat_1 | slow | 6.10 | none up to 100 | 0 | 0 | 0 |
 | ki_mtxlat_1 | hot | 8.25 | none up to 100 | 0 | 0 | 0 |
@@ -245,18 +248,15 @@ The figures below were printed by `signoff run signoff/kilt.toml --only spec` at
 | sg13g2_dlhq_1 | slow | 5.44 | 7.29 | 14 | 14 | 4,981 |
 | sg13g2_dlhq_1 | hot | 7.37 | 8.82 | 14 | 14 | 4,981 |
 
-The C-elements have no redundancy, so a strike of a few femtocoulombs on either storage node flips them, and a time of about 5 ns of Q past VDD/2 is a flip that lasted to the end of the run. The matrix latch held every single strike up to 100 fC at every corner, on storage and control nodes alike, and Q never crossed VDD/2. Every storage node of ki_dicelat_1 also held its data up to 100 fC, but Q crossed VDD/2 after strikes on x2, which drives it through an inverter, and on x1 and x3, which pull x2 with them, and about 29 fC (21 fC at slow) on gate_b or gate_bb opened every transmission gate and wrote D. Its row single_strike_upsets_ki_dicelat_1 therefore stands in signoff/pending with these cases. sg13g2_dlhq_1 lost its data at 9.1 fC (qint holding 1) at typ.
+The C-elements have no redundancy, so a strike of a few femtocoulombs on either storage node flips them, and a time of about 5 ns of Q past VDD/2 is a flip that lasted to the end of the run. The matrix latch held every single strike up to 100 fC at every corner, on storage and control nodes alike, and Q never crossed VDD/2. So did ki_dicelat_1 with its four GATE chains and its C-element output. As first drawn, with one chain and an inverter on x2, its storage nodes held their data up to 100 fC too, but Q crossed VDD/2 for up to 0.30 ns after strikes on x2, which drove it, and on x1 and x3, which pulled x2 with them, and about 29 fC (21 fC at slow) on gate_b or gate_bb opened every transmission gate and wrote D (14 to 15 single strikes not held at each corner, at commit b192b5b). sg13g2_dlhq_1 lost its data at 9.1 fC (qint holding 1) at typ.
 
-Qcrit and upset charge of every node at typ, from the same runs:
+Qcrit and upset charge of every node at typ, from the same runs. No node of ki_dicelat_1 was upset up to 100 fC:
 
-| ki_dicelat_1 node | Qcrit holding 0 (fC) | Qcrit holding 1 (fC) | Upset charge holding 0 (fC) | Upset charge holding 1 (fC) |
-|---|---|---|---|---|
-| x1 | 12.04 | 8.23 | none up to 100 | none up to 100 |
-| x2 | 9.18 | 13.09 | none up to 100 | none up to 100 |
-| x3 | 12.08 | 7.86 | none up to 100 | none up to 100 |
-| x4 | 7.79 | 11.45 | none up to 100 | none up to 100 |
-| gate_b | 19.48 | 19.48 | 28.9 | 30.2 |
-| gate_bb | 20.83 | 20.83 | 30.7 | 33.5 |
+| ki_dicelat_1 nodes | Qcrit holding 0 (fC) | Qcrit holding 1 (fC) |
+|---|---|---|
+| x1, x2, x3, x4 | 13.23, 13.99, 12.77, 13.28 | 9.40, 18.65, 9.03, 18.16 |
+| gate_b1, gate_b2, gate_b3, gate_b4 | 12.18, 11.99, 12.13, 12.01 | 12.18, 12.04, 12.04, 12.08 |
+| gate_bb1, gate_bb2, gate_bb3, gate_bb4 | 13.67, 12.74, 13.67, 13.09 | 13.67, 12.72, 13.72, 13.09 |
 
 | sg13g2_dlhq_1 node | Qcrit holding 0 (fC) | Qcrit holding 1 (fC) | Upset charge holding 0 (fC) | Upset charge holding 1 (fC) |
 |---|---|---|---|---|
