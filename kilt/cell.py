@@ -9,6 +9,9 @@ from kilt import spice
 from kilt.spice import SpiceError
 
 KINDS = ("celement", "latch")
+# ns that an arc run allows the output to finish an edge at no load and typ, unless the
+# description sets settle_ns
+SETTLE_NS = 0.6
 
 
 class CellError(Exception):
@@ -27,7 +30,7 @@ class Cell:
     data: str = ""
     enable: str = ""
     area: float = 0.0
-    settle: float = 0.6
+    settle: float = SETTLE_NS
     nets: list = field(default_factory=list)
 
     def node(self, port, copy=""):
@@ -97,7 +100,7 @@ def load_cell(description, netlist, lef=None):
             data=table.get("data", ""),
             enable=table.get("enable", ""),
             area=read_area(lef),
-            settle=float(table.get("settle_ns", 0.6)),
+            settle=float(table.get("settle_ns", SETTLE_NS)),
         )
     except KeyError as error:
         raise CellError(f"{description}: no {error.args[0]}") from error

@@ -59,7 +59,7 @@ def edge_step(slew, load):
     return max(0.002, min(ramp(slew), 0.03 + 4.0 * load) / 10)
 
 
-def settle_time(load, where, unloaded=0.6):
+def settle_time(load, where, unloaded):
     """Time allowed for the output to finish an edge into `load` pF, from `unloaded` ns at no load."""
     scale = 1.0 if where.process == "tt" and where.vdd >= 1.2 else 1.6
     return scale * (unloaded + 16.0 * load)
@@ -280,7 +280,7 @@ def latch_enable_arc(cell, where):
     return build
 
 
-def arc_points(where, related, build, slews, loads, unloaded=0.6):
+def arc_points(where, related, build, slews, loads, unloaded):
     points, edges = [], []
     for slew in slews:
         for load in loads:

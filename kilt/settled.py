@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from kilt import characterise, measure, spice
-from kilt.cell import CellError, load_cell, stored_levels
+from kilt.cell import CellError, description_path, load_cell, stored_levels
 from kilt.characterise import CharacteriseError
 from kilt.spice import Corner, SpiceError
 
@@ -70,14 +70,12 @@ def corner_from_environment():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kilt.settled")
     parser.add_argument("cell")
-    parser.add_argument("--descriptions", default="cells")
+    parser.add_argument("--descriptions", default="cells", help="folder of NAME/NAME.toml, or of NAME.toml")
     arguments = parser.parse_args(argv)
     try:
         where = corner_from_environment()
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cell = load_cell(
-            Path(arguments.descriptions) / arguments.cell / f"{arguments.cell}.toml", os.environ["SIGNOFF_NETLIST"]
-        )
+        cell = load_cell(description_path(arguments.descriptions, arguments.cell), os.environ["SIGNOFF_NETLIST"])
         entries = characterise.states(cell)
         printed = spice.run(deck(cell, where, entries, header), os.environ.get("SIGNOFF_DIR", "."))
         found = currents(cell, entries, printed, where.vdd)

@@ -35,6 +35,8 @@ module Columns
   TOP_BOX = [2880, 3300]
   TOP_POLY = [3020, 3320]
   HIGHEST_P_UNDER_TOP = 2700
+  # the contact of an input pin's gate, over the rail column of its inverter
+  INPUT_CONTACT = 1680
 
   class Sheet
     attr_reader :layout, :top, :origin, :pins, :placed, :routes
@@ -241,6 +243,17 @@ module Columns
       strip(output, column + 2, (0...TRACK_Y.size).to_a, Row::NMOS_BOTTOM, p_top)
     end
 
+    # an input pin on the gate of a turned inverter, contacted over the inverter's rail column
+    # and drawn round that contact
+    def input_inverter(name, column, output, n_width, p_width)
+      turned_inverter(column, output, n_width, p_width)
+      contact_poly(column, INPUT_CONTACT)
+      box(:gatpoly, x(column), INPUT_CONTACT - POLY_PAD, x(column + 1) + POLY_HALF, INPUT_CONTACT + POLY_PAD)
+      shape = RBA::Box.new(x(column) - 185, 1300, x(column) + 185, 1880)
+      Row.pin(@layout, @top, name, shape)
+      keep_clear(shape.left, shape.bottom, shape.right, shape.top)
+    end
+
     # an inverting C-element as two stacks on each side of a widened output region, the
     # inputs next to the output (inner) joined in poly under the output strip; the outer
     # input reaches both stacks through the router, and the output's Metal1 is the pin
@@ -268,6 +281,16 @@ module Columns
     end
 
     # routing
+
+    # routes the columns from 2 to last, names the device variants and writes the GDS, once the
+    # last column's region fits the cell's width
+    def finish(name, width_um, last, folder)
+      right_edge = x(last) + REGION_EDGE + 110
+      raise "#{name} needs #{right_edge} nm, more than its #{width_um} um" if right_edge > (width_um * 1000).round
+      route(2..last)
+      Devices.name_variants(@layout, @top, @placed)
+      Row.write(@layout, @top, folder)
+    end
 
     def route(columns)
       grid = Tracks::Grid.new(columns, TRACK_Y.size)

@@ -2,29 +2,12 @@
 // behaviour from cells/ki_cel2_1/ki_cel2_1.v, delays from build/lib/kilt_typ_1p20V_25C.lib, do not edit by hand
 `timescale 1ns/1ps
 
-primitive ki_cel2_1_state (y, a, b);
-  output y;
-  input a, b;
-  reg y;
-
-  table
-  // a b : y : y+
-     0 0 : ? : 0 ;
-     1 1 : ? : 1 ;
-     0 1 : ? : - ;
-     1 0 : ? : - ;
-     x 0 : 0 : 0 ;
-     0 x : 0 : 0 ;
-     x 1 : 1 : 1 ;
-     1 x : 1 : 1 ;
-  endtable
-endprimitive
-
+// behaviour of ki_cel2_1 on the shared primitive kilt_celement of verilog/kilt_udp.v
 module ki_cel2_1 (Y, A, B);
   output Y;
   input A, B;
 
-  ki_cel2_1_state state (Y, A, B);
+  kilt_celement state (Y, A, B);
 
   specify
     (A => Y) = (0.171, 0.207);  // cell_rise and cell_fall of A, slew 0.0966 ns, load 0.0234 pF

@@ -2,26 +2,12 @@
 // behaviour from cells/ki_mtxlat_1/ki_mtxlat_1.v, delays from build/lib/kilt_typ_1p20V_25C.lib, do not edit by hand
 `timescale 1ns/1ps
 
-primitive ki_mtxlat_1_state (q, d, gate);
-  output q;
-  input d, gate;
-  reg q;
-
-  table
-  // d gate : q : q+
-     0 1 : ? : 0 ;
-     1 1 : ? : 1 ;
-     ? 0 : ? : - ;
-     0 x : 0 : 0 ;
-     1 x : 1 : 1 ;
-  endtable
-endprimitive
-
+// behaviour of ki_mtxlat_1 on the shared primitive kilt_latch of verilog/kilt_udp.v
 module ki_mtxlat_1 (Q, D, GATE);
   output Q;
   input D, GATE;
 
-  ki_mtxlat_1_state state (Q, D, GATE);
+  kilt_latch state (Q, D, GATE);
 
   specify
     (D => Q) = (1.098, 1.135);  // cell_rise and cell_fall of D, slew 0.0966 ns, load 0.0234 pF

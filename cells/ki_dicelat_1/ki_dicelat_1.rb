@@ -61,12 +61,7 @@ chain.call(2, 1)
 # D inverter, whose gate turns back over its rail column to the D pin, and
 # the second one, whose gate turns back to a contact for the router
 data = 10
-sheet.turned_inverter(data, "d_b", WIDE_N, WIDE_P)
-sheet.contact_poly(data, 1680)
-sheet.box(:gatpoly, sheet.x(data), 1680 - Columns::POLY_PAD, sheet.x(data + 1) + Columns::POLY_HALF, 1680 + Columns::POLY_PAD)
-d_pin = RBA::Box.new(sheet.x(data) - 185, 1300, sheet.x(data) + 185, 1880)
-Row.pin(layout, top, "D", d_pin)
-sheet.keep_clear(d_pin.left, d_pin.bottom, d_pin.right, d_pin.top)
+sheet.input_inverter("D", data, "d_b", WIDE_N, WIDE_P)
 sheet.turned_inverter(data + 4, "d_bb", WIDE_N, WIDE_P)
 sheet.gate_gap("d_b", data + 4, Row::NMOS_BOTTOM + WIDE_N, reach: data + 5)
 
@@ -90,10 +85,4 @@ at += 8
 out = at
 sheet.output_celement(out, "x2", "x4", "Q", WIDE_N, WIDE_P)
 
-right_edge = sheet.x(out + 10) + Columns::REGION_EDGE + 110
-raise "#{NAME} needs #{right_edge} nm, more than its #{WIDTH} um" if right_edge > (WIDTH * 1000).round
-sheet.route(2..(out + 10))
-
-Devices.name_variants(layout, top, sheet.placed)
-
-Row.write(layout, top, $out || "build/gds")
+sheet.finish(NAME, WIDTH, out + 10, $out || "build/gds")

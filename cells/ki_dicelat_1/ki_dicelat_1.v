@@ -1,21 +1,7 @@
-primitive ki_dicelat_1_state (q, d, gate);
-  output q;
-  input d, gate;
-  reg q;
-
-  table
-  // d gate : q : q+
-     0 1 : ? : 0 ;
-     1 1 : ? : 1 ;
-     ? 0 : ? : - ;
-     0 x : 0 : 0 ;
-     1 x : 1 : 1 ;
-  endtable
-endprimitive
-
+// behaviour of ki_dicelat_1 on the shared primitive kilt_latch of verilog/kilt_udp.v
 module ki_dicelat_1 (Q, D, GATE);
   output Q;
   input D, GATE;
 
-  ki_dicelat_1_state state (Q, D, GATE);
+  kilt_latch state (Q, D, GATE);
 endmodule

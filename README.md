@@ -126,7 +126,7 @@ Hardening the DICE latch's GATE buffering and output took it from 26 to 44 trans
 
 ## Characterisation
 
-kilt/characterise.py simulates the netlist that `signoff extract` writes, with the models and options that `signoff` loads, and writes one record for each cell and corner. lib/kilt_CORNER.lib is written from these records by kilt/liberty.py, and verilog/CELL.v adds a specify block to the behaviour in cells/CELL/CELL.v, with the typ Liberty entry at 0.0966 ns input slew and 0.0234 pF load for each path. Each cell has a description (cells/CELL/CELL.toml) that gives its kind, its pins and its storage nodes.
+kilt/characterise.py simulates the netlist that `signoff extract` writes, with the models and options that `signoff` loads, and writes one record for each cell and corner. lib/kilt_CORNER.lib is written from these records by kilt/liberty.py, and verilog/CELL.v adds a specify block to the behaviour in cells/CELL/CELL.v, with the typ Liberty entry at 0.0966 ns input slew and 0.0234 pF load for each path. Each behaviour instantiates a primitive of verilog/kilt_udp.v (kilt_latch or kilt_celement), written by hand and shared by the models as the kit's models share sg13g2_udp.v, so a simulator reads that file beside them. Each cell has a description (cells/CELL/CELL.toml) that gives its kind, its pins and its storage nodes.
 
 | Figure | Method | Grid |
 |---|---|---|
@@ -330,7 +330,7 @@ The brief allows Magic or klayout-pex for extraction. The project characterises 
 | kilt/ | Python package: cell descriptions, LEF generator, ngspice runner, characteriser, Liberty writer, Verilog generator, switch-level analysis, matrix wiring search, the schematic simulations of the matrix latch and the strike benches (kilt/seu) |
 | lef/ | committed LEF abstracts, written by `python3 -m kilt.lef` |
 | lib/ | committed Liberty for typ, slow and hot, written by `python -m kilt.liberty` |
-| verilog/ | committed Verilog with specify blocks, written by `python3 -m kilt.verilog` |
+| verilog/ | committed Verilog with specify blocks, written by `python3 -m kilt.verilog`, and the shared primitives of kilt_udp.v, written by hand |
 | block/ | Verilog, constraints and flow configuration of the routed block |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | row conventions and design review |
