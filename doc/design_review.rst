@@ -155,7 +155,7 @@ The table keeps the findings of the design review of the KILT architecture (R1 t
    * - R27 A Q glitch counted as holding
      - A 100 fC strike on a1 or e1 of the matrix latch, or on x2 of the DICE latch, moves Q past VDD/2 for a few hundred picoseconds while the cell keeps its data, and a rule that judges Q only 5 ns later counts the case as held.
      - high
-     - A case holds only if Q never crosses VDD/2. Each hardened latch drives Q from an inverting C-element on two like-valued storage nodes that no single strike moves together (e1 and e3, x2 and x4).
+     - A case holds only if Q never crosses VDD/2. Each hardened latch drives Q from an inverting C-element on two like-valued storage nodes that no single strike on a storage or control node moves together (e1 and e3, x2 and x4).
      - ki_mtxlat_1 drives Q from a C-element on e1 and e3. ``python -m kilt.latchsim`` strikes a1 and e1 alone with 100 fC on the schematic at typ, and tests/test_matrix_spice.py (test_matrix_single_strike_keeps_q) requires Q never to cross VDD/2 there. The strike benches judge every single strike by the rule (kilt/seu/strike.py, judge), tests/test_strike.py (test_q_that_crosses_and_returns_is_not_held) has a Q that crosses and returns beside one that stays, and single_strike_upsets_ki_mtxlat_1 passes at three corners on the extracted netlist. ki_dicelat_1 drives Q from a C-element on x2 and x4, and single_strike_upsets_ki_dicelat_1 passes at three corners.
    * - R28 A strike bench that finds no node passes its rows
      - A node finder that returns a short or empty list makes the strike bench print zero misses.

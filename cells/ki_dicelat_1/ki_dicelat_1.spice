@@ -5,7 +5,7 @@
 * Each transmission gate has a GATE chain of its own (gate_bK and gate_bbK
 * for the gate of xK), so one strike on a chain writes D into one storage
 * node only. Q is an inverting C-element on x2 and x4, which no single
-* strike moves together.
+* strike on a storage or control node moves together.
 .SUBCKT ki_dicelat_1 Q D GATE VDD VSS
 *.PININFO D:I GATE:I Q:O VDD:B VSS:B
 MN2 d_b D VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1

@@ -25,7 +25,7 @@ The bench isst_hysteresis sweeps A and B together up and then down at the DC ope
 | slow | 0.633 | 0.339 | 293.8 |
 | hot | 0.670 | 0.456 | 214.8 |
 
-ki_dicelat_1 stores D on four nodes. x1 and x3 hold D and x2 and x4 its complement, and each node is driven by a PMOS gated from the node before it and an NMOS gated from the node after it, so a single upset node is restored by the two nodes it does not drive. While GATE is high, four transmission gates write the buffered D (d_bb) into x1 and x3 and its complement (d_b) into x2 and x4. Each transmission gate has a GATE chain of its own (gate_bK from GATE and gate_bbK from gate_bK for the gate of xK), so a strike on one chain opens one gate and writes D into one storage node at most, which the other three restore. Q is an inverting C-element on x2 and x4, without a keeper, because its inputs agree in every settled state and no single strike moves both. Its two stacks of 0.64 um and 1.12 um devices keep the drive of the inverter on x2 that it replaced. The core devices are 0.30 um wide, the D buffers 0.64 um (NMOS) and 1.12 um (PMOS), the transmission gates 0.64 um and the chain inverters 0.42 um and 0.64 um. The writers are that much wider than the core because with weaker ones the operating point in transparent mode can keep the old value against the transmission gates. The setup, hold and pulse-width searches judge Q and all four storage nodes at the end of each run.
+ki_dicelat_1 stores D on four nodes. x1 and x3 hold D and x2 and x4 its complement, and each node is driven by a PMOS gated from the node before it and an NMOS gated from the node after it, so a single upset node is restored by the two nodes it does not drive. While GATE is high, four transmission gates write the buffered D (d_bb) into x1 and x3 and its complement (d_b) into x2 and x4. d_bb feeds the gates of x1 and x3 and d_b those of x2 and x4, so in hold with D equal to the stored value a strike that drives one of them past a rail writes two storage nodes at once. Such a 100 fC strike upsets the latch at -40 C and at 1.08 V and 25 C. Each transmission gate has a GATE chain of its own (gate_bK from GATE and gate_bbK from gate_bK for the gate of xK), so a strike on one chain opens one gate and writes D into one storage node at most, which the other three restore. Q is an inverting C-element on x2 and x4, without a keeper, because its inputs agree in every settled state and no single strike on a storage or control node moves both. Its two stacks of 0.64 um and 1.12 um devices keep the drive of the inverter on x2 that it replaced. The core devices are 0.30 um wide, the D buffers 0.64 um (NMOS) and 1.12 um (PMOS), the transmission gates 0.64 um and the chain inverters 0.42 um and 0.64 um. The writers are that much wider than the core because with weaker ones the operating point in transparent mode can keep the old value against the transmission gates. The setup, hold and pulse-width searches judge Q and all four storage nodes at the end of each run.
 
 The layout is one row of 21.12 um (44 sites) on the column grid of doc/row.rst, drawn by cells/ki_dicelat_1/ki_dicelat_1.rb, with its nets on Metal2 and Metal3 routed by layout/tracks.rb:
 
@@ -122,7 +122,7 @@ Delays are at 0.0966 ns input slew and 0.0234 pF, and setup and hold at 0.0186 n
 
 tests/test_triplicated.py checks `python -m kilt.triplicated` against a hand calculation on a small Liberty file with linear tables, with the slower arc on either voter input. It also finds the kit's cell_leakage_power of sg13g2_dlhq_1 to be the mean of its states.
 
-Hardening the DICE latch's GATE buffering and output took it from 26 to 44 transistors and from 47.17 to 79.83 um2. D to Q grew by 0.09 ns (rise) and 0.13 ns (fall), setup by 0.06 and 0.08 ns, the mean leakage by 45% at typ and 30% at hot, and every single strike now holds: the least upset charge of a control node went from 28.9 fC to none up to 100 fC, and Q no longer crosses VDD/2 after a strike on x1, x2 or x3 (up to 0.30 ns before). The matrix latch is 1.9 times the area of the hardened DICE latch and 1.3 times that of the triplicated bit. It leaks a third more than the DICE latch at typ and a tenth less at hot, and it is 0.6 to 0.8 ns slower from D and GATE. The layout's wiring made D to Q 0.40 ns (58%) slower than on the schematic. A one-off transient of the extracted netlist at typ, with D rising, saw each column take 0.15 to 0.2 ns, so the time is spread over every stage of the path. Each plain C-element (0.42 um and 0.64 um devices in series) drives two gates and 1.9 to 17.7 fF of extracted wiring, the most on e1 and e3, which run back to their feedback gates at the left end and on to the Q C-element at the right. Its setup and hold meet at one boundary, 0.38 ns (D rising) and 0.45 ns (D falling) before GATE falls. The triplicated bit leaks more than either at typ, mostly in its three latches (the voter adds 248 pW on average). It masks the upset of one copy but does not restore it.
+Hardening the DICE latch's GATE buffering and output took it from 26 to 44 transistors and from 47.17 to 79.83 um2. D to Q grew by 0.09 ns (rise) and 0.13 ns (fall), setup by 0.06 and 0.08 ns, the mean leakage by 45% at typ and 30% at hot, and every single strike on a storage or control node now holds at typ, slow and hot: the least upset charge of a control node went from 28.9 fC to none up to 100 fC, and Q no longer crosses VDD/2 after a strike on x1, x2 or x3 (up to 0.30 ns before). The matrix latch is 1.9 times the area of the hardened DICE latch and 1.3 times that of the triplicated bit. It leaks a third more than the DICE latch at typ and a tenth less at hot, and it is 0.6 to 0.8 ns slower from D and GATE. The layout's wiring made D to Q 0.40 ns (58%) slower than on the schematic. A one-off transient of the extracted netlist at typ, with D rising, saw each column take 0.15 to 0.2 ns, so the time is spread over every stage of the path. Each plain C-element (0.42 um and 0.64 um devices in series) drives two gates and 1.9 to 17.7 fF of extracted wiring, the most on e1 and e3, which run back to their feedback gates at the left end and on to the Q C-element at the right. Its setup and hold meet at one boundary, 0.38 ns (D rising) and 0.45 ns (D falling) before GATE falls. The triplicated bit leaks more than either at typ, mostly in its three latches (the voter adds 248 pW on average). It masks the upset of one copy but does not restore it.
 
 ## Characterisation
 
@@ -179,7 +179,7 @@ The figures below were printed by `python -m kilt.switchlevel CELL` on the extra
 | control_unrecovered | | | 12 | 0 | 3 |
 | control_pairs_unrecovered | | | 118 | 5 | 10 |
 
-Every single upset of ki_dicelat_1 is undecided, because each of its nodes is restored through a fight between a full-strength NMOS and a full-strength PMOS, which a switch-level model cannot judge, and ngspice is the judge of those cases. The pairs x1 with x3 and x2 with x4 flip the latch in both stored values. A strike on one of its four GATE chains writes D into one storage node, so the 12 control upsets that do not print as recovered are that same undecided fight. With one chain for all four gates (tests/cases/ki_dicelat_1_single_chain.spice) the figure was 4, from upsets that write D into every storage node at once. The strike benches judge both in ngspice: every single strike on the hardened latch holds. The 5 control pairs of ki_mtxlat_1 that do not recover are the pairs with one node on each GATE chain, which write D into all four first-column nodes, so the chains must be drawn apart.
+Every single upset of ki_dicelat_1 is undecided, because each of its nodes is restored through a fight between a full-strength NMOS and a full-strength PMOS, which a switch-level model cannot judge, and ngspice is the judge of those cases. The pairs x1 with x3 and x2 with x4 flip the latch in both stored values. A strike on one of its four GATE chains writes D into one storage node, so the 12 control upsets that do not print as recovered are that same undecided fight. With one chain for all four gates (tests/cases/ki_dicelat_1_single_chain.spice) the figure was 4, from upsets that write D into every storage node at once. The strike benches judge both in ngspice: every single strike on its storage and control nodes holds. The 5 control pairs of ki_mtxlat_1 that do not recover are the pairs with one node on each GATE chain, which write D into all four first-column nodes, so the chains must be drawn apart.
 
 Each of the 32 ways to drop one interlock (one C-element input moved onto the node of its other input) breaks some of the 1,140 triples of the twenty storage nodes, so no interlock of the wiring is redundant. The counts were printed by `python -m kilt.matrix --drops cells/ki_mtxlat_1/ki_mtxlat_1.spice` at commit 1e1023b, and tests/test_matrix.py finds the same triples in the C-element model.
 
