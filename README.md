@@ -25,7 +25,7 @@ The bench isst_hysteresis sweeps A and B together up and then down at the DC ope
 | slow | 0.633 | 0.339 | 293.8 |
 | hot | 0.670 | 0.456 | 214.8 |
 
-ki_dicelat_1 stores D on four nodes. x1 and x3 hold D and x2 and x4 its complement, and each node is driven by a PMOS gated from the node before it and an NMOS gated from the node after it, so a single upset node is restored by the two nodes it does not drive. While GATE is high, four transmission gates write the buffered D (d_bb) into x1 and x3 and its complement (d_b) into x2 and x4. d_bb feeds the gates of x1 and x3 and d_b those of x2 and x4, so in hold with D equal to the stored value a strike that drives one of them past a rail writes two storage nodes at once. Such a 100 fC strike upsets the latch at -40 C and at 1.08 V and 25 C. Each transmission gate has a GATE chain of its own (gate_bK from GATE and gate_bbK from gate_bK for the gate of xK), so a strike on one chain opens one gate and writes D into one storage node at most, which the other three restore. Q is an inverting C-element on x2 and x4, without a keeper, because its inputs agree in every settled state and no single strike on a storage or control node moves both. Its two stacks of 0.64 um and 1.12 um devices keep the drive of the inverter on x2 that it replaced. The core devices are 0.30 um wide, the D buffers 0.64 um (NMOS) and 1.12 um (PMOS), the transmission gates 0.64 um and the chain inverters 0.42 um and 0.64 um. The writers are that much wider than the core because with weaker ones the operating point in transparent mode can keep the old value against the transmission gates. The setup, hold and pulse-width searches judge Q and all four storage nodes at the end of each run.
+ki_dicelat_1 stores D on four nodes. x1 and x3 hold D and x2 and x4 its complement, and each node is driven by a PMOS gated from the node before it and an NMOS gated from the node after it, so a single upset node is restored by the two nodes it does not drive. While GATE is high, four transmission gates write the buffered D (d_bb) into x1 and x3 and its complement (d_b) into x2 and x4. So in hold with D equal to the stored value, a strike that drives d_bb or d_b past a rail opens the two gates it feeds and writes two storage nodes at once. Such a 100 fC strike upsets the latch at -40 C and at 1.08 V and 25 C. Each transmission gate has a GATE chain of its own (gate_bK from GATE and gate_bbK from gate_bK for the gate of xK), so a strike on one chain opens one gate and writes D into one storage node at most, which the other three restore. Q is an inverting C-element on x2 and x4, without a keeper, because its inputs agree in every settled state and no single strike on a storage or control node moves both. Its two stacks of 0.64 um and 1.12 um devices keep the drive of the inverter on x2 that it replaced. The core devices are 0.30 um wide, the D buffers 0.64 um (NMOS) and 1.12 um (PMOS), the transmission gates 0.64 um and the chain inverters 0.42 um and 0.64 um. The writers are that much wider than the core because with weaker ones the operating point in transparent mode can keep the old value against the transmission gates. The setup, hold and pulse-width searches judge Q and all four storage nodes at the end of each run.
 
 The layout is one row of 21.12 um (44 sites) on the column grid of doc/row.rst, drawn by cells/ki_dicelat_1/ki_dicelat_1.rb, with its nets on Metal2 and Metal3 routed by layout/tracks.rb:
 
